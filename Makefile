@@ -1,0 +1,45 @@
+CONFIG := signoff/leesquare.toml
+MAIN_BENCHES := swing fs flat twotone envelope snr idd startup loop offset
+RUNS := build/signoff
+
+.PHONY: all test tables sweeps clean
+
+# PYTHON PACKAGES
+build/requirements.done: requirements.txt
+	python3 -m pip install -q --root-user-action=ignore -r requirements.txt
+	mkdir -p build && touch $@
+
+# MAIN JOB
+# Every main bench of the whole circuit at tt, then one table of their figures.
+all: build/requirements.done $(MAIN_BENCHES:%=$(RUNS)/leesquare.sim.%/spec/table.md)
+	@echo
+	@echo "leesquare at tt, schematic, from signoff sim:"
+	@head -n 2 $(RUNS)/leesquare.sim.swing/spec/table.md
+	@for bench in $(MAIN_BENCHES); do tail -n +3 $(RUNS)/leesquare.sim.$$bench/spec/table.md; done
+
+$(RUNS)/leesquare.sim.%/spec/table.md: FORCE
+	-signoff sim $(CONFIG) $* --corner tt
+
+FORCE:
+
+# SIZING TABLES
+# gm/ID, current density and fT of the four device families at tt, 27 C, into build/sizing
+tables: build/requirements.done
+	python3 scripts/sizing_tables.py
+
+# SWEEPS
+# Outside CI: the bias op over temperature at ss and ff with res high and low, and full scale
+# over temperature at tt, recorded in doc/sweeps.md.
+TEMPERATURES := -40,-10,27,55,85
+sweeps: build/requirements.done
+	signoff sim sweeps/sweeps.toml bias --at temp=$(TEMPERATURES) | tee build/sweeps_bias.txt
+	signoff sim $(CONFIG) fs --corner tt --samples 0 --at temp=$(TEMPERATURES) | tee build/sweeps_fs.txt
+	python3 scripts/sweeps.py build/sweeps_bias.txt build/sweeps_fs.txt > doc/sweeps.md
+
+# TESTS AND SIGN-OFF
+test: build/requirements.done
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

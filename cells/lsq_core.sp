@@ -1,0 +1,40 @@
+.subckt lsq_core gp gn vcm sum ref nbias ncas vdd vss
+
+* MAIN SQUARER
+* unit devices: gm/ID 11.1 and fT 2.7 GHz at 5.8 uA/um (tables); WL 5.4 um2 for offset
+xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+* shifters: n = 20 fingers of the unit device, one instance each; drains outside so the sources load source1 and source2 less
+xm3 vdd gn source1 vss sky130_fd_pr__nfet_01v8 w=172 l=0.63 nf=20 ad=27.434 as=24.94 pd=195.58 ps=177.8
+xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=172 l=0.63 nf=20 ad=27.434 as=24.94 pd=195.58 ps=177.8
+
+* MAIN TAILS
+* 21 unit fingers for 21 IB at the bias device's density
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.63 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.63 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
+* cascodes at minimum length: Vdsat 0.06 V at 5.8 uA/um (tables). A wider or longer cascode loads
+* source1 and source2 and costs about 0.6 dB of conversion at 3.5 GHz.
+xcascode1 source1 ncas tail1 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
+xcascode2 source2 ncas tail2 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
+
+* REPLICA SQUARER
+* n = 2 halves at zero input; the pair splits its tail by width, so M5 and M6 carry IB like M1 and M2
+xm5 ref vcm source3 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+xm6 ref vcm source4 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=17.2 l=0.63 nf=2 ad=4.988 as=2.494 pd=35.56 ps=17.78
+xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=17.2 l=0.63 nf=2 ad=4.988 as=2.494 pd=35.56 ps=17.78
+
+* REPLICA TAILS
+xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.63 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
+xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.63 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
+xcascode3 source3 ncas tail3 vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
+xcascode4 source4 ncas tail4 vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
+
+* WIRING
+cwire_sum sum vss 10f          $ estimate
+cwire_ref ref vss 10f          $ estimate
+cwire_source1 source1 vss 8f   $ estimate
+cwire_source2 source2 vss 8f   $ estimate
+cwire_source3 source3 vss 2f   $ estimate
+cwire_source4 source4 vss 2f   $ estimate
+.ends
