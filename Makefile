@@ -1,6 +1,7 @@
 CONFIG := signoff/leesquare.toml
 MAIN_BENCHES := swing fs flat twotone envelope snr idd startup loop offset
 RUNS := build/signoff
+.DEFAULT_GOAL := all
 
 .PHONY: all test tables sweeps clean
 

@@ -18,50 +18,83 @@ First round
    * - DR-1
      - NMOS inputs of the bias OTA sit at vdd minus a PMOS Vsg, about 0.45 to 0.69 V at ss_cold and 1.62 V, below the 0.91 V they need. The pair is cut off.
      - blocks bias_loop_pm, bias_settle
-     - lsq_ota has a pfet_01v8_lvt input pair on the mirror drains.
-     - loop bench at every corner prints ota_pair_margin_mv and ota_tail_margin_mv.
+     - lsq_ota has a pfet_01v8_lvt input pair on the mirror drains, and lsq_bias a wide-swing PMOS mirror.
+     - loop bench at every corner; rows ota_headroom and ota_tail_headroom (least 239 and 268 mV, schematic).
    * - DR-2
      - Two high-impedance nodes in the bias loop (db, and vg with about 1 pF of gates). A gate-line capacitor alone needs about 140 pF for 60 deg and settles too slowly.
      - blocks bias_loop_pm, bias_settle
-     - Miller capacitor with a nulling resistor from db to vg in lsq_bias, and a series resistor to the gate line.
-     - bias_loop_pm and bias_settle rows at every corner.
+     - Miller capacitor (4 pF) with a 3 kohm nulling resistor from db to vg in lsq_bias, and 540 ohm to the gate line.
+     - bias_loop_pm and bias_settle rows at every corner (least 76 deg, worst 0.03%).
    * - DR-3
      - MB's current flows into the vr tap. With I·Rth at 24 to 38% of vr the loop has positive feedback and runs to a rail once k·Rth rises 6 to 37%.
      - blocks fs_range, supply_current
-     - vr is held by a shunt regulator inside lsq_bias, so MA and MB stay full unit devices (see SR-2). Its own loop is shown stable.
-     - loop bench prints irth_pct and pm_vr_deg; ``make sweeps`` runs the bias op from -40 to 85 C at ss and ff with res high and low, recorded in doc/sweeps.md.
+     - vr is held by a flipped voltage follower whose gate a slow regulator sets, inside lsq_bias, so MA and MB stay full unit devices (see SR-2).
+     - rows vr_feedback (I·R over vr, worst 0.065%) and vr_loop_pm (least 68 deg) at every corner; ``make sweeps`` runs the bias op from -40 to 85 C at ss and ff with res high and low, recorded in doc/sweeps.md (worst 0.065%).
    * - DR-4
      - In moderate inversion the 1x/4x condition does not hold the overdrive fixed over temperature. Full scale moves in the ratio 1.23 : 1 : 0.89 at -40, 27 and 85 C by hand.
      - likely blocks fs_range
-     - None yet. We centre the typical for the measured spread once the sweep is in.
-     - fs row at every corner; ``make sweeps`` runs fs over temperature at tt, recorded in doc/sweeps.md.
+     - The case holds: full scale at tt is 274, 247 and 208 mV at -40, 27 and 85 C. The typical is centred at 247 mV, and the hot corners sit near 206 mV. A vr slope that tracks the resistor corners is still to come (see SR-2).
+     - fs_range and fs_spread rows at every corner; ``make sweeps`` runs fs over temperature at tt, recorded in doc/sweeps.md.
    * - DR-5
      - With a full-scale tone at ss_cold the shifter's gate falls to 1.115 V and leaves the tail 0.29 V against 0.40 V.
      - blocks fs_range and twotone_spur at ss_cold
-     - vcm at 0.88·vdd from the lsq_input divider, and a short, wide cascode in the tails.
-     - fs bench prints tail_margin_mv, the least Vds - Vdsat of the tails' devices over the run, at every corner.
+     - vcm at 0.90·vdd from the lsq_input divider (0.88 left 22 mV at full scale), and a cascode at L = 0.15 um in the tails.
+     - tail_headroom row: the fs bench's least Vds - Vdsat of tails and cascodes at full scale, at every corner (least 46 mV at ss_cold).
    * - DR-6
      - At ss_cold with RL high the summing node sits near 1.15 V at full scale, too low for an nfet_01v8 follower over a cascoded sink.
      - loses margin, compresses fs at ss_cold
      - nfet_01v8_lvt follower over a plain L = 1.26 um sink.
-     - swing and fs benches print sink_margin_mv, the sink's least Vds - Vdsat over the run.
+     - sink_headroom row from the fs bench at full scale, at every corner (least 146 mV at ss_cold); the swing bench prints it too.
    * - DR-7
      - The offset budget left out the kit's geometry factor, the tails, RL and the followers. The first sizing reaches 13 to 15% at 3 sigma.
      - blocks offset_3sigma
      - Root-sum-square budget of every contributor; unit WL 5.4 um^2; RL 2.85 um wide; shifters as single instances.
-     - offset_3sigma row, 30 samples; offset_corners row at every corner (SR-4).
+     - offset_3sigma row, 30 samples at tt (sigma 2.6%, 3 sigma about the mean -9.0%); offset_corners row at every corner (SR-4).
    * - DR-8
      - Two poles at 1 GHz give about 500 MHz of envelope at ss_hot once res high, MIM high, the follower and wiring are counted.
      - loses margin on envelope_bw
      - Summing-node and output poles each at 1.3 GHz or more at tt.
-     - envelope_bw row at every corner; on the extracted core later (pending).
+     - envelope_bw row at every corner (least 790 MHz at ss_hot); the extracted core is pending.
    * - DR-9
      - Settling measured against the 40 us value reads 0% for a bias that never starts or locks at a rail.
      - voids the start-up proof
      - The startup bench compares with an .op at full vdd in the same deck and prints a failing settle_pct when the 40 us value is off by more than 2%.
-     - bias_settle row at every corner; the planted fault that disables the start-up device is pending with the faults.
+     - bias_settle row at every corner; the planted fault that disables the start-up device is pending (fault_startup).
    * - DR-10
      - A quartic fitted to the 10% point puts the 80% two-tone spur near 35.3 dB whatever the sizing, so the 36 dB stretch is out of reach for that model.
      - loses margin on twotone_spur
      - None for the circuit. The stretch row stays printed.
-     - twotone_spur row at every corner; the model against the transistors at tt is pending with the model.
+     - twotone_spur row at every corner (least 34.9 dB); the model against the transistors at tt is pending (model_twotone_comparison).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - SR-1
+     - The unit device's fT is near 3 GHz, not 10 GHz, so the band lies above it and a quasi-static model may hide channel delay that costs flatness.
+     - may hide a flatness miss
+     - The case holds: the sizing tables give 2.7 GHz for 8.6/0.63 at 50 uA. We keep the device, because its area sets the offset and a faster device at the same area and overdrive needs proportionally more current than the supply row allows. A scratch run of the core with M1 to M4 split into three or four series segments gave 3% less conversion at 3.5 GHz and -0.34 dB from 3.5 to 4.8 GHz, against -0.47 dB quasi-static. BSIM4's trnqsmod and acnqsmod change only the charging currents.
+     - pending (nonquasistatic_channel): fs and flat with a segmented channel.
+   * - SR-2
+     - Narrow bias devices at a few uA mismatch by 7 and 3.5 mV, which moves full scale by 16% at 3 sigma, and only the offset bench draws mismatch.
+     - blocks fs_range for a share of parts
+     - MA is a full unit device and MB four units in one instance; vr comes from a low-impedance stage. The mismatch run still shows 5% sigma, mostly from MA and MB, and with the hot corners at 206 mV nominal a sixth of their samples fall under 200 mV.
+     - fs_mismatch row, 30 samples at every corner; pending with its best figure (186 mV at ff_hot).
+   * - SR-3
+     - The range row accepts every corner between 200 and 300 mV, so the typical can drift and a corner can sit 29% above it.
+     - lets a corner pass at more than 20% from typical
+     - Two rows: fs_typical holds tt within 243.75 to 256.25 mV, and fs_spread every corner within 205 to 292.5 mV, which together keep every corner within 0.8 to 1.2 times the value at tt.
+     - fs_typical (246.9 mV) and fs_spread (least 205.8 mV at ss_hot) rows.
+   * - SR-4
+     - The offset row runs at tt only, but the follower's share and the replica's tracking error grow at ff_hot.
+     - may pass at tt and fail at a corner
+     - 30 fixed-seed samples at every corner, mean and 3 sigma held to the same 10%.
+     - offset_corners row (worst -9.8% at ss_hot).
