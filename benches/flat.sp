@@ -34,9 +34,14 @@ foreach frequency 3.1e9 3.5e9 4.0e9 4.4e9 4.8e9
 end
 
 * WORST DEVIATION
-let deviation = abs(20*log10(abs(change/change[1])))
-let flat_db = vecmax(deviation)
+* A circuit that does not convert must not pass, so under 1 mV at 3.5 GHz gives no figure.
 print change
-print flat_db
+if abs(change[1]) lt 1e-3
+  echo "flat: the output change at 3.5 GHz is under 1 mV"
+else
+  let deviation = abs(20*log10(abs(change/change[1])))
+  let flat_db = vecmax(deviation)
+  print flat_db
+end
 .endc
 .end

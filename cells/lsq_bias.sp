@@ -4,14 +4,14 @@
 .param alpha = 0.0705
 
 * CONSTANT-OVERDRIVE PAIR
-xma da vg vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78   $ unit device at IB
-xmb db vg vr vss sky130_fd_pr__nfet_01v8 w=34.4 l=0.63 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34   $ four units in one instance, 0.7 mV offset
+xma da vg vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78   $ unit device at IB, 6.9 uA/um: gm/ID 10.3, Vdsat 0.16 V (tables)
+xmb db vg vr vss sky130_fd_pr__nfet_01v8 w=34.4 l=0.63 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34   $ four units in one instance at a quarter of the density, gm/ID 16.7 (tables); 0.7 mV offset
 
 * PMOS MIRROR
 * wide-swing: both gates on da, so MA's drain sits a Vsg below vdd and the cascodes take no headroom
-xmirror_a mirror_a da vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ low overdrive keeps da up at ss_cold, so MA stays saturated far above IB and the loop has no high-current fold
+xmirror_a mirror_a da vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 0.74 uA/um, Vdsat 0.14 V (tables): low overdrive keeps da up at ss_cold, so MA stays saturated far above IB and the loop has no high-current fold
 xmirror_b mirror_b da vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xcascode_a da pcascode mirror_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ LVT keeps pcascode off the rail at ss_cold
+xcascode_a da pcascode mirror_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ LVT keeps pcascode off the rail at ss_cold; Vdsat 0.15 V at 1.5 uA/um (tables)
 xcascode_b db pcascode mirror_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * COMPENSATION
@@ -28,15 +28,15 @@ xgate_line vg nbias vss sky130_fd_pr__res_high_po w=2.85 l=3.5   $ 540 ohm
 * pbias comes from vdd through a resistor, not from the loop: a tail current that grew with vg
 * would let the OTA hold vg high, past the fold where MA leaves saturation
 xreference_resistor vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=200   $ 200 kohm, 5 uA
-xreference_diode reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference_diode reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 5 uA/um, Vdsat 0.18 V (tables)
 xpbias_sink pbias reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low overdrive, so the tails it feeds keep their Vds at vdd 1.98 V with the resistor low
+xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.62 uA/um, Vdsat 0.13 V (tables): low overdrive, so the tails it feeds keep their Vds at vdd 1.98 V with the resistor low
 
 * CASCODE BIASES
 xpcascode_sink pcascode reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ from the reference, so the cascodes conduct before the loop has current
-xpcascode_diode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leaves mirror and cascode each 0.15 V over Vdsat at every corner
-xncas_source ncas da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ IB/10 off the mirror
-xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak, leaves the tails 0.1 V over Vdsat
+xpcascode_diode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gm/ID 3.8 at 5 uA/um (tables): leaves mirror and cascode each 0.15 V over Vdsat at every corner
+xncas_source ncas da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ IB/10 off the mirror, at its density
+xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak, 12 uA/um and Vdsat 0.37 V (tables): leaves the tails 0.1 V over Vdsat
 
 * VR DIVIDER
 xdivider_top vref tap vss sky130_fd_pr__res_high_po w=0.69 l={(1-alpha)*500}   $ 240 kohm in all, 5 uA from vref
@@ -46,25 +46,25 @@ xtap_filter tap vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 * VR FOLLOWER
 * MB's current flows into vr. A flipped voltage follower sinks it with a few ohms up to about
 * 100 MHz, so MB keeps its full gm inside the bias loop's band; a slower shunt let MA win there
-xfollower follower_drain follower_gate vr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ weak inversion, so its gate sits low enough for the regulator
-xfollower_load follower_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA, also the shunt's least current
+xfollower follower_drain follower_gate vr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ weak inversion, gm/ID 23 at 0.25 uA/um (tables), so its gate sits low enough for the regulator
+xfollower_load follower_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA at 0.62 uA/um (tables), also the shunt's least current
 xfollower_compensation follower_drain vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, follower loop crossover near 40 MHz
 xshunt_gate follower_drain shunt_gate vss sky130_fd_pr__res_high_po w=2.85 l=0.5   $ 200 ohm, the loop bench breaks the follower loop here
-xshunt vr shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74   $ LVT, near weak inversion at IB and over 1 mA when driven
+xshunt vr shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74   $ LVT, gm/ID 16.6 at 2.5 uA/um (tables): near weak inversion at IB and over 1 mA when driven
 
 * VR REGULATOR
 * sets the follower's gate so that vr equals the tap
 xsense vr sense vss sky130_fd_pr__res_high_po w=2.85 l=0.5   $ 200 ohm, the loop bench breaks the regulator loop here
-xregulator_tail regulator_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA
-xregulator_p regulator_mirror tap regulator_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 80 um2, 0.9 mV offset; larger gates would load vr; wide for Vds headroom at ff_hot
+xregulator_tail regulator_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA at 0.62 uA/um (tables)
+xregulator_p regulator_mirror tap regulator_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ gm/ID 14 at 0.12 uA/um (tables); 80 um2, 0.9 mV offset; larger gates would load vr
 xregulator_n follower_gate sense regulator_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xregulator_load_p regulator_mirror regulator_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ wide, so the pair keeps its Vds at ff_hot
+xregulator_load_p regulator_mirror regulator_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ wide, Vdsat 0.09 V at 0.25 uA/um (tables), so the pair keeps its Vds at ff_hot
 xregulator_load_n follower_gate regulator_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xregulator_compensation follower_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, dominant pole of the regulator loop
 
 * START-UP
 * pulls vg up while vg is below a threshold; off once MA conducts
-xstart_sense startup vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_sense startup vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA/um at lock, which pulls the start-up node down
 xstart_load startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ about 1 uA
 xstart_pull vdd startup vg vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ several times the OTA's 5 uA sink
 

@@ -1,7 +1,7 @@
 .subckt lsq_core gp gn vcm sum ref nbias ncas vdd vss
 
 * MAIN SQUARER
-* unit devices: gm/ID 11.1 and fT 2.7 GHz at 5.8 uA/um (tables); WL 5.4 um2 for offset
+* unit devices: gm/ID 10.7 and fT 2.8 GHz at 6.4 uA/um (tables); WL 5.4 um2 for offset
 xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 * shifters: n = 20 fingers of the unit device, one instance each; drains outside so the sources load source1 and source2 less
@@ -12,7 +12,7 @@ xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=172 l=0.63 nf=20 ad=27.434 as=2
 * 21 unit fingers for 21 IB at the bias device's density
 xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.63 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
 xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.63 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
-* cascodes at minimum length: Vdsat 0.06 V at 5.8 uA/um (tables). A wider or longer cascode loads
+* cascodes at minimum length: Vdsat 0.07 V at 6.5 uA/um (tables). A wider or longer cascode loads
 * source1 and source2 and costs about 0.6 dB of conversion at 3.5 GHz.
 xcascode1 source1 ncas tail1 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
 xcascode2 source2 ncas tail2 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58

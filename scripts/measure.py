@@ -33,11 +33,15 @@ def tone_amplitude(time, value, frequency, start, stop):
     return 2*abs(np.mean(value[select]*np.exp(-1j*phase)))
 
 
+# A circuit that does not convert must not pass, so a wanted tone under this gives no figure.
+LEAST_TONE = 1e-4
+
+
 def spur_dbc(time, value, beat, start, stop):
     wanted = tone_amplitude(time, value, beat, start, stop)
     spur = tone_amplitude(time, value, 2*beat, start, stop)
-    if wanted <= 0 or spur <= 0:
-        raise ValueError("a tone has zero amplitude")
+    if wanted < LEAST_TONE or spur <= 0:
+        raise ValueError(f"wanted tone {wanted:.3g} V or spur {spur:.3g} V too small to measure")
     return 20*math.log10(wanted/spur)
 
 
@@ -48,6 +52,8 @@ def beat_window(spacing):
 
 def bandwidth(spacings, amplitudes, drop_db=3.0):
     order = np.argsort(spacings)
+    if amplitudes[order[0]] < LEAST_TONE:
+        raise ValueError(f"beat of {amplitudes[order[0]]:.3g} V at the least spacing is too small to measure")
     spacing = np.asarray(spacings, dtype=float)[order]
     level = 20*np.log10(np.asarray(amplitudes, dtype=float)[order]/amplitudes[order[0]])
     for k in range(1, len(spacing)):

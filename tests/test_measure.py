@@ -40,7 +40,7 @@ def test_spur_is_wanted_over_spur():
 
 def test_spur_sign_follows_the_larger_tone():
     time = grid(20e-9)
-    value = 0.0001*np.cos(2*np.pi*100e6*time) + 0.01*np.cos(2*np.pi*200e6*time)
+    value = 0.001*np.cos(2*np.pi*100e6*time) + 0.1*np.cos(2*np.pi*200e6*time)
     assert measure.spur_dbc(time, value, 100e6, 0, 20e-9) == pytest.approx(-40, abs=1e-6)
 
 
@@ -78,6 +78,19 @@ def test_bandwidth_ignores_input_order():
     pairs = list(zip(spacings, amplitudes))
     for shuffled in (pairs[::-1], random.Random(3).sample(pairs, len(pairs))):
         assert measure.bandwidth(*zip(*shuffled)) == pytest.approx(measure.bandwidth(spacings, amplitudes))
+
+
+def test_spur_fails_without_conversion():
+    time = grid(20e-9)
+    value = 1e-6*np.cos(2*np.pi*100e6*time) + 1e-8*np.cos(2*np.pi*200e6*time)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, value, 100e6, 0, 20e-9)
+
+
+def test_bandwidth_fails_without_conversion():
+    spacings = [50e6, 400e6, 1200e6]
+    with pytest.raises(ValueError):
+        measure.bandwidth(spacings, [1e-6*amplitude for amplitude in one_pole(spacings, 600e6)])
 
 
 def test_bandwidth_fails_when_never_reached():

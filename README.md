@@ -80,6 +80,7 @@ The project needs these tools, which this kind of machine provides: ngspice (45)
 | benches/ | one ngspice deck a bench, plus the shared front end, full-scale search and headroom probes |
 | scripts/ | the measurement script (DFT and bandwidth), the sizing tables |
 | sizing/ | the sizing deck |
+| sweeps/ | the bias sweep deck and its configuration, run by `make sweeps` outside CI |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds the inputs we wrote |
 | doc/ | design review, design notes, sweeps and plots |
