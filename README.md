@@ -27,7 +27,7 @@ One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq
 
 ## Results
 
-All figures come from one run, `signoff run signoff/leesquare.toml` on the schematic netlists (kit devices with junction areas and estimated wire loads, no layout yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). No figure is extracted and none comes from the model yet.
+All figures come from one run, the CI run of 2026-12-20 (`.ci/run` on a clean clone, which calls `signoff run signoff/leesquare.toml`), on the schematic netlists (kit devices with junction areas and estimated wire loads, no layout yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). No figure is extracted and none comes from the model yet.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
