@@ -49,7 +49,11 @@ let small_gain = (gain_one*pin_amp[2]^2 - gain_two*pin_amp[1]^2)/(pin_amp[2]^2 -
 let ratio = out_change/(small_gain*pin_amp*pin_amp + 1e-30)
 let fullscale = 0
 let above = 0
+* A circuit that does not convert must not pass, so a small-signal gain under 0.01 per volt gives no full scale.
 let k = 3
+if small_gain lt 0.01
+  let k = levels
+end
 while k < levels
   if fullscale = 0
     if ratio[k] <= 0.9
@@ -60,9 +64,11 @@ while k < levels
   let k = k + 1
 end
 set fullscale_value = $&fullscale
-set above_value = $&above
-let below_amp = pin_amp[above - 1]
-let above_amp = pin_amp[above]
-set below_amp_value = $&below_amp
-set above_amp_value = $&above_amp
+if above gt 0
+  let below_amp = pin_amp[above - 1]
+  let above_amp = pin_amp[above]
+  set above_value = $&above
+  set below_amp_value = $&below_amp
+  set above_amp_value = $&above_amp
+end
 .endc

@@ -41,6 +41,11 @@ def test_search_gives_no_figure_without_compression(tmp_path):
     assert "fs_mv" not in run_bench(tmp_path, "fs.sp", 0)
 
 
+def test_search_gives_no_figure_without_conversion(tmp_path):
+    dead = "rdead inp vss 1meg\nrdeadn inn vss 1meg\n"
+    assert "fs_mv" not in run_bench(tmp_path, "fs.sp", 4.2667, dead)
+
+
 
 
 # FLATNESS
