@@ -52,10 +52,11 @@ def beat_window(spacing):
 
 def bandwidth(spacings, amplitudes, drop_db=3.0):
     order = np.argsort(spacings)
-    if amplitudes[order[0]] < LEAST_TONE:
-        raise ValueError(f"beat of {amplitudes[order[0]]:.3g} V at the least spacing is too small to measure")
     spacing = np.asarray(spacings, dtype=float)[order]
-    level = 20*np.log10(np.asarray(amplitudes, dtype=float)[order]/amplitudes[order[0]])
+    amplitude = np.asarray(amplitudes, dtype=float)[order]
+    if amplitude[0] < LEAST_TONE:
+        raise ValueError(f"beat of {amplitude[0]:.3g} V at the least spacing is too small to measure")
+    level = 20*np.log10(amplitude/amplitude[0])
     for k in range(1, len(spacing)):
         if level[k] <= -drop_db:
             low, high = math.log10(spacing[k - 1]), math.log10(spacing[k])

@@ -46,8 +46,6 @@ def test_search_gives_no_figure_without_conversion(tmp_path):
     assert "fs_mv" not in run_bench(tmp_path, "fs.sp", 4.2667, dead)
 
 
-
-
 # FLATNESS
 # Buffered pins drive gn directly and gp through an RC with the squarer's 10 kohm to vcm, so
 # the DC change goes as |1 + H|^2 and the conversion against 3.5 GHz is 40 log10 |1 + H| / |1 + H(3.5 GHz)|.
