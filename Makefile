@@ -3,7 +3,7 @@ MAIN_BENCHES := swing fs flat twotone envelope snr idd startup loop offset
 RUNS := build/signoff
 .DEFAULT_GOAL := all
 
-.PHONY: all test tables sweeps crossings nqs contributors clean
+.PHONY: all test tables sweeps crossings nqs contributors model-sweeps model-speed datasheet clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -62,6 +62,21 @@ nqs: build/requirements.done
 	done
 	python3 scripts/runs_table.py nqs build/nqs/runs > doc/nqs.md
 
+# MODEL SWEEPS
+# Outside CI: two-tone power, conversion over the band and a 1000-sample offset histogram on the
+# model at each corner, from the model bench's parameters; recorded in doc/model_sweeps.md.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+model-sweeps: build/requirements.done layout
+	rm -rf build/model/runs
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs | tail -n 1
+	python3 model/sweeps.py sweeps --runs build/model/runs
+
+# MODEL SPEED
+# Outside CI: the model's 40-point two-tone sweep against one transistor two-tone run at tt, by wall
+# time in one run; recorded in its own section of doc/model_sweeps.md.
+model-speed: build/requirements.done layout
+	python3 model/sweeps.py speed
+
 # LAYOUT
 # lsq_core drawn by scripts/layout_core.py; its plot in doc/ comes from KLayout's Python module
 .PHONY: layout layout_plot
@@ -80,6 +95,21 @@ contributors: build/requirements.done
 	signoff sim sweeps/contributors.toml contributors --out build/contributors/steps --at step_index=$$(python3 scripts/contributors.py indices build/contributors/devices.inc)
 	signoff sim $(CONFIG) offset --corner tt,ss_hot --schematic --out build/contributors/samples
 	python3 scripts/contributors.py tables build/contributors/steps build/contributors/samples doc/offset_contributors.md doc/fullscale_contributors.md
+
+# DATASHEET
+# Outside CI: every bench and the model at the four corners, the offset samples and full scale over
+# temperature, then doc/datasheet.md and its plots from those runs (scripts/datasheet.py).
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot
+DATASHEET_JOBS ?= 3
+datasheet: build/requirements.done layout tables
+	rm -rf $(DATASHEET_RUNS)
+	signoff sim $(CONFIG) fs flat envelope twotone snr idd startup loop swing --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/corners | tail -n 1
+	signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model | tail -n 1
+	signoff sim $(CONFIG) offset -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/samples | tail -n 1
+	signoff sim $(CONFIG) fs --corner tt,ss_hot,ff_hot --samples 0 --at temp=$(TEMPERATURES) -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/temperature | tail -n 1
+	python3 scripts/datasheet.py --corners $(DATASHEET_RUNS)/corners --model $(DATASHEET_RUNS)/model --samples $(DATASHEET_RUNS)/samples \
+	  --temperature $(DATASHEET_RUNS)/temperature --sizing build/sizing --gds build/gds/lsq_core.gds --out doc
 
 # TESTS AND SIGN-OFF
 # The whole circuit with the extracted core, then the core alone with its DRC, LVS and layout fault

@@ -74,6 +74,18 @@ end
 * WORST DEVIATION AND REJECTION
 * A circuit that does not convert must not pass, so under 1 mV at 3.5 GHz gives no figure.
 print change source_change ripple
+
+* TONES FOR THE DATASHEET
+set tones_plot = $curplot
+setplot new
+let tone_freq = const.frequencies
+let tone_change = const.change
+let tone_source_change = const.source_change
+let tone_ripple = const.ripple
+let tone_input_cap = const.input_cap
+setscale tone_freq
+wrdata flat_tones.txt tone_change tone_source_change tone_ripple tone_input_cap
+setplot $tones_plot
 if abs(change[1]) lt 1e-3
   echo "flat: the output change at 3.5 GHz is under 1 mV"
 else

@@ -29,6 +29,8 @@ if $fullscale_value gt 0
 
   let fs_mv = $fullscale_value*1000
   print fs_mv
+  let k_gain = $gain_value
+  print k_gain
 else
   echo "fs: output never fell 10% below the square law up to the last level"
 end

@@ -49,6 +49,16 @@ while k lt levels
   let k = k + 1
 end
 
+* LEVELS FOR THE DATASHEET
+* wrdata needs a plot whose scale is the amplitude, so the levels are copied to a plot of their own
+set staircase_plot = $curplot
+setplot new
+let level_amp = {$staircase_plot}.pin_amp
+let level_change = {$staircase_plot}.out_change
+setscale level_amp
+wrdata fullscale_levels.txt level_change
+setplot $staircase_plot
+
 * SMALL-SIGNAL GAIN AND FULL SCALE
 * K, c4 and c6 of d = K A^2 + c4 A^4 + c6 A^6 by least squares on d/A^2 over the levels under 0.8 of
 * full scale, from normal equations solved by Cramer's rule. The first pass fits the levels under

@@ -64,7 +64,7 @@ First round
      - A quartic fitted to the 10% point puts the 80% two-tone spur near 35.3 dB whatever the sizing, so the 36 dB stretch is out of reach for that model.
      - loses margin on twotone_spur
      - None for the circuit. The stretch row stays printed.
-     - twotone_spur row at every corner (least 35.35 dB at tt, extracted core); the model against the transistors is pending (model_twotone_comparison).
+     - twotone_spur row at every corner (least 35.35 dB at tt, extracted core). The model's spur at 80% of its own full scale against the transistors' at 80% of theirs: 35.65/35.35 dB at tt, 35.66/35.37 dB at ss_cold, 35.72/35.55 dB at ss_hot and 35.62/35.41 dB at ff_hot (model: `make model-sweeps`; transistors: the datasheet's corners run, extracted core). The model reads 0.2 to 0.3 dB higher, from its two-pole output at 100 and 200 MHz; neither reaches 36 dB. The model_spur_floor row holds the model at 30 dB.
 
 Second reading
 --------------

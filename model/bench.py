@@ -1,0 +1,445 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+from model import model  # noqa: E402
+from scripts.contributors import resistor_sigma, threshold_sigma  # noqa: E402
+
+# SETTINGS
+TONE_FREQUENCY = 3.5e9
+TONE_AMPLITUDE = 0.125   # peak at the pins, as the flat bench
+SPLIT_CURRENT = 10e-6    # about +-0.4 V of gate split through the 2 x 20 kohm feeds
+SPLIT_POINTS = 161
+LINEAR_CURRENT = 0.5e-6  # +-20 mV, where b u^2 cancels in the difference
+THRESHOLD_STEP = 1e-3
+RESISTOR_STEP = 0.01
+FIT_PASSES = 4
+OUTPUT_FIT_LIMIT = 1.5e9  # the two-pole fit covers the envelope band and a little more
+NOISE_BANDWIDTH = 500e6
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+# CORE DEVICES
+# Each side of the squarer by gate and channel nets, so that the schematic and the extracted core
+# (whose devices are renumbered fingers) give the same groups.
+CORE_SIDES = [
+    ("M1", "gp", {"sum", "source1"}),
+    ("M2", "gn", {"sum", "source2"}),
+    ("M3", "gn", {"vdd", "source1"}),
+    ("M4", "gp", {"vdd", "source2"}),
+    ("M5", "vcm", {"replica_drain", "source3"}),
+    ("M6", "vcm", {"replica_drain", "source4"}),
+    ("M7", "vcm", {"vdd", "source3"}),
+    ("M8", "vcm", {"vdd", "source4"}),
+    ("main tail 1", "nbias", {"tail1", "vss"}),
+    ("main tail 2", "nbias", {"tail2", "vss"}),
+    ("replica tail 3", "nbias", {"tail3", "vss"}),
+    ("replica tail 4", "nbias", {"tail4", "vss"}),
+]
+OUTPUT_DEVICES = [
+    ("follower, signal side", "transistor", "xsignal.xfollower"),
+    ("follower, replica side", "transistor", "xreplica.xfollower"),
+    ("sink, signal side", "transistor", "xsignal.xsink"),
+    ("sink, replica side", "transistor", "xreplica.xsink"),
+    ("RL, signal side", "resistor", "xsignal.xload"),
+    ("RL, replica side", "resistor", "xreplica.xload"),
+]
+
+
+def subcircuit(text, name):
+    found = re.search(rf"^\.subckt {name}\b[^\n]*\n(.*?)^\.ends", text, flags=re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"the netlist has no subcircuit {name}")
+    return re.sub(r"\n\+", " ", found.group(1))
+
+
+def instance_sizes(line):
+    sizes = dict(re.findall(r"\b(w|l)=(\S+)", line.lower()))
+    return float(sizes["w"]), float(sizes["l"])
+
+
+def core_sides(text):
+    # {side: [(instance, width, length)]} of lsq_core's fingers
+    sides = {name: [] for name, _, _ in CORE_SIDES}
+    for line in subcircuit(text, "lsq_core").splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != "sky130_fd_pr__nfet_01v8":
+            continue
+        drain, gate, source = words[1:4]
+        for name, side_gate, channel in CORE_SIDES:
+            if gate == side_gate and {drain, source} == channel:
+                sides[name].append((words[0].lower(), *instance_sizes(line)))
+    for name, devices in sides.items():
+        if not devices:
+            raise ValueError(f"lsq_core: no finger of {name} found by its nets")
+    return sides
+
+
+def output_sizes(text, path):
+    _, device = path.split(".")
+    for line in subcircuit(text, "lsq_output").splitlines():
+        if line.split() and line.split()[0].lower() == device:
+            return instance_sizes(line)
+    raise ValueError(f"lsq_output has no {device}")
+
+
+def side_sigma(devices):
+    # Width-weighted mean of independent finger draws
+    total = sum(width for _, width, _ in devices)
+    return math.sqrt(sum((width*threshold_sigma("nfet_01v8", width, length))**2 for _, width, length in devices))/total
+
+
+# DECKS
+def front(header, netlist, title, nodesets=()):
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/frontend.inc",
+        "vstep step 0 0",
+        "* Differential current into the gate nets sets a DC gate split; the sum-node source injects the envelope.",
+        "isplit xdut.gn xdut.gp dc 0",
+        "isum xdut.sum 0 dc 0 ac 0",
+        "",
+        *nodesets,
+        "",
+    ])
+
+
+def start_deck(header, netlist):
+    return "\n".join([front(header, netlist, "model start: the operating point that every later op starts from"),
+                       ".control", "op", "print all > nodes.txt", ".endc", ".end", ""])
+
+
+def nodesets(path):
+    # The self-biased circuit also has a dead state, where a dc sweep lands at ss_cold and where a
+    # bare op needs source stepping (seconds each); every later op starts from the live one.
+    lines = []
+    for name, value in re.findall(r"^(\S+) = (\S+)$", open(path).read(), flags=re.M):
+        if "#" in name or name.startswith(("@", "i(")):
+            continue
+        lines.append(f".nodeset v({name[2:-1] if name.startswith('v(') else name})={float(value):.10g}")
+    if len(lines) < 20:
+        raise ValueError(f"{path}: only {len(lines)} node voltages")
+    return lines
+
+
+def step_lines(label, alters):
+    # alters: (parameter, step, relative); each is stepped, the circuit read, then restored. Values
+    # pass through shell variables, since each op starts a new plot.
+    lines = []
+    for index, (parameter, step, relative) in enumerate(alters):
+        name = f"{label}_{index}"
+        lines.append(f"let base_{name} = {parameter}")
+        lines.append(f"set base_{name}_value = $&base_{name}")
+        change = f"base_{name}*{1 + step}" if relative else f"base_{name} + {step}"
+        lines.append(f"let new_{name} = {change}")
+        lines.append(f"set new_{name}_value = $&new_{name}")
+        lines.append(f"alter {parameter} = $new_{name}_value")
+    for point, current in (("rest", 0), ("plus", LINEAR_CURRENT), ("minus", -LINEAR_CURRENT)):
+        lines += [f"alter isplit = {current}", "op",
+                  f"let {point}_{label} = v(outp) - v(outn)", f"print {point}_{label}"]
+        if current:
+            lines += [f"let {point}_split_{label} = v(xdut.gp) - v(xdut.gn)", f"print {point}_split_{label}"]
+    lines.append("alter isplit = 0")
+    for index, (parameter, _, _) in enumerate(alters):
+        lines.append(f"alter {parameter} = $base_{label}_{index}_value")
+    return lines
+
+
+def blocks_deck(header, netlist, groups, starts):
+    lines = [front(header, netlist, "model blocks: static transfer, input network, output, offset steps, reference tone", starts),
+             ".control", "op",
+             "let rest = v(outp) - v(outn)", "set rest_value = $&rest", "print rest",
+             "",
+             "* STATIC TRANSFER",
+             "* One op a point: a dc sweep can leave the live state (see nodesets).",
+             ]
+    for index, current in enumerate(np.linspace(-SPLIT_CURRENT, SPLIT_CURRENT, SPLIT_POINTS)):
+        lines += [f"alter isplit = {current:.6g}", "op",
+                  f"let static_{index}_current = {current:.6g}",
+                  f"let static_{index}_split = v(xdut.gp) - v(xdut.gn)",
+                  f"let static_{index}_drive = (v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2))",
+                  f"let static_{index}_output = v(outp) - v(outn)",
+                  f"let static_{index}_replica = v(outp)",
+                  f"print static_{index}_current static_{index}_split static_{index}_drive static_{index}_output static_{index}_replica"]
+    lines += ["alter isplit = 0",
+             "",
+             "* INPUT NETWORK",
+             "* Open-circuit source of 1 V; pins are inp - inn, drive is the units' gate-source difference.",
+             "ac dec 20 1e8 1.2e10",
+             "let pins = v(inp) - v(inn)",
+             "let drive = (v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2))",
+             "let pins_real = real(pins)", "let pins_imag = imag(pins)",
+             "let drive_real = real(drive)", "let drive_imag = imag(drive)",
+             "wrdata input_wide.txt pins_real pins_imag drive_real drive_imag",
+             "ac lin 18 3.1e9 4.8e9",
+             "let pins = v(inp) - v(inn)",
+             "let drive = (v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2))",
+             "let pins_real = real(pins)", "let pins_imag = imag(pins)",
+             "let drive_real = real(drive)", "let drive_imag = imag(drive)",
+             "wrdata input_band.txt pins_real pins_imag drive_real drive_imag",
+             "",
+             "* OUTPUT",
+             "alter @vcalibrate[acmag] = 0",
+             "alter @isum[acmag] = 1",
+             "ac dec 20 1e6 1e10",
+             "let response = v(outp) - v(outn)",
+             "let response_real = real(response)", "let response_imag = imag(response)",
+             "wrdata output.txt response_real response_imag",
+             "alter @isum[acmag] = 0",
+             "alter @vcalibrate[acmag] = 1",
+             "",
+             "* OFFSET STEPS",
+             "* Threshold steps by delvto, resistor steps on the kit's body and head together.",
+             ]
+    lines += step_lines("nominal", [])
+    for index, (_, kind, parameters) in enumerate(groups):
+        if kind == "transistor":
+            alters = [(f"@{path}[delvto]", THRESHOLD_STEP, False) for path in parameters]
+        else:
+            alters = [(f"@{path}[resistance]", RESISTOR_STEP, True) for path in parameters]
+        lines += step_lines(f"group{index}", alters)
+    lines += [
+        "",
+        "* RESISTOR SEGMENTS",
+        "print @r.xdut.xsignal.xload.rbody[resistance] @r.xdut.xsignal.xload.rhead[resistance]",
+        "",
+        "* REFERENCE TONE",
+        "* 125 mV peak at the pins from a one-point .ac, then 6 ns on 60 points a period, averaged",
+        "* over the whole periods of the last 2 ns, as the flat bench does.",
+        f"ac lin 1 {TONE_FREQUENCY} {TONE_FREQUENCY}",
+        f"let source_amp = {TONE_AMPLITUDE}/mag(v(inp) - v(inn))",
+        "set source_value = $&source_amp",
+        f"alterparam tone_freq = {TONE_FREQUENCY}",
+        "alterparam tone_amp = $source_value",
+        "reset",
+        f"tran {1/(60*TONE_FREQUENCY):.6g} 6n 0 5p",
+        "linearize v(outp) v(outn)",
+        "let last = length(v(outp)) - 1",
+        f"let first = last - 60*{math.floor(2e-9*TONE_FREQUENCY)} + 1",
+        "let tone_change = mean(v(outp)[first, last] - v(outn)[first, last]) - $rest_value",
+        "print tone_change",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist, current, starts):
+    return "\n".join([front(header, netlist, "model noise: output noise at zero input and at a full-scale gate split", starts),
+                      ".control",
+                      "* KLU gives wrong .noise results, so this deck runs on the sparse solver.",
+                      "option sparse",
+                      "op",
+                      f"noise v(outp,outn) vcalibrate dec 20 10k {NOISE_BANDWIDTH:g}",
+                      "let noise_zero = onoise_total",
+                      "print noise_zero",
+                      f"alter isplit = {current}",
+                      "op",
+                      "let split_full = v(xdut.gp) - v(xdut.gn)",
+                      "print split_full",
+                      f"noise v(outp,outn) vcalibrate dec 20 10k {NOISE_BANDWIDTH:g}",
+                      "let noise_full = onoise_total",
+                      "print noise_full",
+                      ".endc", ".end", ""])
+
+
+# RUNS
+def run(folder, name, text):
+    with open(os.path.join(folder, name + ".sp"), "w") as deck:
+        deck.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as file:
+        file.write(log)
+    errors = [line for line in log.splitlines() if re.search(r"^\s*(Error|error)\b|is not available|no such vector", line)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
+    return log
+
+
+def printed(log, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one printed {name}, found {len(found)}")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {value}")
+    return value
+
+
+def table(path, columns):
+    # wrdata writes each vector after its own copy of the scale
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2*columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} vectors of finite values")
+    return data[:, 0], [data[:, 2*index + 1] for index in range(columns)]
+
+
+# FITS
+def fit_static(split, output, limit):
+    # a + linear u + b u^2 + c u^4 over |u| <= limit, the limit moved to the fit's own full scale
+    for _ in range(FIT_PASSES):
+        used = np.abs(split) <= limit
+        if np.count_nonzero(used) < 8:
+            raise ValueError(f"only {np.count_nonzero(used)} points of the static transfer under {limit:.3g} V")
+        terms = np.column_stack([np.ones(np.count_nonzero(used)), split[used], split[used]**2, split[used]**4])
+        a, linear, b, c = np.linalg.lstsq(terms, output[used], rcond=None)[0]
+        if b <= 0 or c >= 0:
+            raise ValueError(f"static transfer is not a compressing square law (b {b:.3g}, c {c:.3g})")
+        limit = math.sqrt(-0.4*b/(3*c))
+    return {"a": float(a), "linear": float(linear), "b": float(b), "c": float(c), "limit": float(limit)}
+
+
+def fit_two_pole(frequency, response):
+    # H = gain/(1 + s/(w0 q) + (s/w0)^2), with the gain fitted too since the lowest point already turns
+    used = frequency <= OUTPUT_FIT_LIMIT
+    relative = response[used]*np.sign(response[0].real)/abs(response[0])
+
+    def residual(values):
+        frequency0, q, gain = np.exp(values)
+        s = 2j*np.pi*frequency[used]
+        w0 = 2*np.pi*frequency0
+        error = relative*(1 + s/(w0*q) + (s/w0)**2)/gain - 1
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log([1e9, 0.6, 1.0]), xtol=1e-12, ftol=1e-12)
+    if not fit.success:
+        raise ValueError(f"two-pole fit failed: {fit.message}")
+    frequency0, q, _ = np.exp(fit.x)
+    return {"frequency": float(frequency0), "q": float(q), "fit_error": float(np.max(np.abs(fit.fun)))}
+
+
+def complex_table(frequency, real, imag):
+    return {"frequency": [float(f) for f in frequency], "real": [float(x) for x in real], "imag": [float(x) for x in imag]}
+
+
+# MAIN
+def main():
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    with open(os.path.join(folder, ".spiceinit"), "w") as file:
+        file.write(SPICEINIT)
+    text = open(netlist).read()
+    extracted = "lsq_core, extracted" in text
+
+    # GROUPS
+    groups, sigmas = [], []
+    for name, devices in core_sides(text).items():
+        groups.append((name, "transistor", [f"m.xdut.xcore.{device}.msky130_fd_pr__nfet_01v8" for device, _, _ in devices]))
+        sigmas.append(side_sigma(devices))
+    for name, kind, path in OUTPUT_DEVICES:
+        width, length = output_sizes(text, path)
+        if kind == "transistor":
+            groups.append((name, kind, [f"m.xdut.{path}.msky130_fd_pr__nfet_01v8"]))
+            sigmas.append(threshold_sigma("nfet_01v8", width, length))
+        else:
+            groups.append((name, kind, [f"r.xdut.{path}.rbody", f"r.xdut.{path}.rhead"]))
+            sigmas.append((width, length))
+
+    # BLOCK SIMULATIONS
+    run(folder, "start", start_deck(header, netlist))
+    starts = nodesets(os.path.join(folder, "nodes.txt"))
+    log = run(folder, "blocks", blocks_deck(header, netlist, groups, starts))
+    rest = printed(log, "rest")
+    body = printed(log, "@r.xdut.xsignal.xload.rbody[resistance]")
+    head = printed(log, "@r.xdut.xsignal.xload.rhead[resistance]")
+    sigmas = [resistor_sigma(*sigma, body, head) if isinstance(sigma, tuple) else sigma for sigma in sigmas]
+
+    current, split, drive, output, replica = (np.array([printed(log, f"static_{index}_{name}") for index in range(SPLIT_POINTS)])
+                                              for name in ("current", "split", "drive", "output", "replica"))
+    if np.ptp(replica) > 0.01:
+        raise ValueError(f"the replica output moved by {1e3*np.ptp(replica):.3g} mV over the static transfer, so an op left the live state")
+    static = fit_static(split, output, 0.25)
+    middle = int(np.argmin(np.abs(current)))
+    drive_per_split = (drive[middle + 1] - drive[middle - 1])/(split[middle + 1] - split[middle - 1])
+    split_per_current = (split[middle + 1] - split[middle - 1])/(current[middle + 1] - current[middle - 1])
+
+    frequency, columns = [], [[], [], [], []]
+    for name in ("input_wide.txt", "input_band.txt"):
+        scale, values = table(os.path.join(folder, name), 4)
+        frequency.append(scale)
+        for column, value in zip(columns, values):
+            column.append(value)
+    order = np.argsort(np.concatenate(frequency))
+    frequency = np.concatenate(frequency)[order]
+    keep = np.concatenate([[True], np.diff(frequency) > 1e3])
+    pins_real, pins_imag, drive_real, drive_imag = (np.concatenate(column)[order][keep] for column in columns)
+    frequency = frequency[keep]
+    pins = pins_real + 1j*pins_imag
+    drive_pins = (drive_real + 1j*drive_imag)/pins/drive_per_split
+
+    scale, (response_real, response_imag) = table(os.path.join(folder, "output.txt"), 2)
+    output_fit = fit_two_pole(scale, response_real + 1j*response_imag)
+
+    mismatch = []
+    nominal_plus, nominal_minus = printed(log, "plus_nominal"), printed(log, "minus_nominal")
+    nominal_linear = (nominal_plus - nominal_minus)/(printed(log, "plus_split_nominal") - printed(log, "minus_split_nominal"))
+    nominal_rest = printed(log, "rest_nominal")
+    for index, ((name, kind, _), sigma) in enumerate(zip(groups, sigmas)):
+        label = f"group{index}"
+        step = THRESHOLD_STEP if kind == "transistor" else RESISTOR_STEP
+        linear = (printed(log, f"plus_{label}") - printed(log, f"minus_{label}"))/(
+            printed(log, f"plus_split_{label}") - printed(log, f"minus_split_{label}"))
+        mismatch.append({"name": name, "sigma": float(sigma),
+                         "offset": (printed(log, f"rest_{label}") - nominal_rest)/step,
+                         "linear": (linear - nominal_linear)/step})
+
+    parameters = {
+        "corner": corner,
+        "netlist": "lsq_core extracted (C only), other blocks schematic" if extracted else "schematic",
+        "static": static,
+        "drive": complex_table(frequency, drive_pins.real, drive_pins.imag),
+        "source": complex_table(frequency, pins.real, pins.imag),
+        "output": {"frequency": output_fit["frequency"], "q": output_fit["q"]},
+        "noise": {"bandwidth": NOISE_BANDWIDTH, "zero_input": 0.0, "full_scale": 0.0},
+        "mismatch": mismatch,
+        "transistors": {"frequency": TONE_FREQUENCY, "amplitude": TONE_AMPLITUDE, "change": printed(log, "tone_change")},
+    }
+
+    # NOISE AT ZERO INPUT AND FULL SCALE
+    # The model's own full scale sets the gate split, so the file is read once before its noise is known.
+    path = os.path.join(folder, "parameters.json")
+    with open(path, "w") as file:
+        json.dump(parameters, file, indent=1)
+    full_scale = model.full_scale(model.load_parameters(path), TONE_FREQUENCY)
+    log = run(folder, "noise", noise_deck(header, netlist, full_scale/split_per_current, starts))
+    parameters["noise"]["zero_input"] = printed(log, "noise_zero")
+    parameters["noise"]["full_scale"] = printed(log, "noise_full")
+    with open(path, "w") as file:
+        json.dump(parameters, file, indent=1)
+    parameters = model.load_parameters(path)
+
+    # FIGURES
+    conversion_model = model.conversion(parameters, TONE_AMPLITUDE, TONE_FREQUENCY)
+    conversion_transistors = parameters["transistors"]["change"]/TONE_AMPLITUDE**2
+    print(f"k_model = {conversion_model:.6g}")
+    print(f"k_transistors = {conversion_transistors:.6g}")
+    print(f"gain_err_pct = {model.gain_error_pct(parameters):.6g}")
+    print(f"spur_dbc = {model.two_tone(parameters)['spur_dbc']:.6g}")
+    print(f"fs_mv = {1e3*full_scale:.6g}")
+    print(f"snr_db = {model.snr_db(parameters):.6g}")
+    print(f"b_static = {static['b']:.6g}")
+    print(f"c_static = {static['c']:.6g}")
+    print(f"output_pole_mhz = {output_fit['frequency']/1e6:.6g}")
+    print(f"output_q = {output_fit['q']:.6g}")
+    print(f"output_fit_error_pct = {100*output_fit['fit_error']:.6g}")
+    print(f"noise_zero_uv = {1e6*parameters['noise']['zero_input']:.6g}")
+    print(f"noise_full_uv = {1e6*parameters['noise']['full_scale']:.6g}")
+    samples = model.offset_samples(parameters, 1000, 1)
+    print(f"offset_sigma_pct = {np.std(samples, ddof=1):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -74,3 +74,10 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **The script refused the longer replica.** Each row took one finger width and one length, and the replica moved to L = 1.26 um. Rows now share only the finger width, and the replica stays in the squarer row, mirrored about M1 and M2's centre line.
 - **Uneven coupling of replica_drain to the main sources.** Its bus ran beside the source2 bus (2.0 fF against 0.4 fF to source1). The upper buses were reordered so that sum sits beside source2 (0.88 against 0.41 fF).
 - **Replica at the row ends, tried and left.** It saved about 4 fF on gp and gn, but put 21 fF on source3 and source4 instead of 15 fF, coupled more of the main sources into the replica and took 87 um^2 more.
+
+## Behavioural model
+
+- **A model of the static law alone read 33% high.** Against a DC gate split, the law gives K = b/2 = 2.38 V/V² at tt, while the transistors convert 1.79 V/V² per volt at the input pins at 3.5 GHz. The coupling divider costs (0.95)², and the shifters' tracking falls from 0.89 at DC to 0.83 at 3.5 GHz, since source1 and source2 carry the cascodes' capacitance. The model now drives its law through T(f), the units' gate-source difference per volt at the pins over that of a DC split, from one .ac. The error left is 3.3 to 5.4% over the corners (`make model-sweeps`), about 3% of which is the squarer's own quasi-static error at 3.5 GHz.
+- **The gate-split dc sweep hung at ss_cold.** Each point failed Newton from the point before and fell back to source stepping (2 to 3 s an op), and the sweep landed on the circuit's dead state (outn at 3 mV over the whole sweep). The bench now takes one op at the start, sets every node to it by .nodeset, and steps the split one op a point; it fails if the replica's output moves by more than 10 mV over the sweep, which would show an op off the live state. ss_cold now runs in about 25 s.
+- **Full scale of the model moved 3% with the split's step** (237 against 243 mV at tt for 10 and 5 mV steps), since the fit's range iterates to its own full scale and takes in whole points. The split now steps by 5 mV.
+- **The model's SNR first read 8 dB under the snr row's,** because it divided the RF full-scale output (0.9·K·FS², about 96 mV) by the noise, while the row holds the gates apart by the full-scale amplitude at DC (249 mV at tt). The model now takes the row's definition.
