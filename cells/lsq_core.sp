@@ -19,18 +19,19 @@ xcascode2 source2 ncas tail2 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad
 
 * REPLICA SQUARER
 * n = 2 halves at zero input; the pair splits its tail by width, so M5 and M6 carry IB like M1 and M2.
-* Twice the unit's width and length (same W/L): the replica's pairs are the second-largest offset
-* contributor after M1 and M2, and four times the area halves their share at no current.
-xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=17.2 l=1.26 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56
-xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=17.2 l=1.26 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56
-xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=34.4 l=1.26 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
-xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=34.4 l=1.26 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
+* The split depends only on the ratio within each pair, so the replica's pairs need not share the unit's
+* density. Twice the unit's width and four times its length, eight times its area at half its W/L,
+* where the lower gm/ID also shrinks the current error of a millivolt.
+xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=17.2 l=2.52 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56   $ 43 um2, 0.52 mV sigma
+xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=17.2 l=2.52 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56
+xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=34.4 l=2.52 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
+xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=34.4 l=2.52 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
 * The shifters' drains sit RL*2IB above the units', so a shifter unit carries a little more than its unit
 * device, and an n = 2 pair loses less of its current to that than the n = 20 pair. This drop lowers the
 * replica units' Vds until the replica's standing current equals the main squarer's at tt; as a res_high_po
 * it tracks RL*IB over the corners. The kit shifts a device's corner threshold by its total width, not
 * its finger width, which leaves 0.2 to 0.3% of 2IB at ss and ff, of opposite signs.
-xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=12   $ 1.5 kohm, 0.8 RL
+xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=22   $ 2.75 kohm, 1.5 RL: the longer replica units lose less current to their shifters
 
 * REPLICA TAILS
 xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.63 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56

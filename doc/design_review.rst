@@ -64,7 +64,7 @@ First round
      - A quartic fitted to the 10% point puts the 80% two-tone spur near 35.3 dB whatever the sizing, so the 36 dB stretch is out of reach for that model.
      - loses margin on twotone_spur
      - None for the circuit. The stretch row stays printed.
-     - twotone_spur row at every corner (least 35.35 dB at tt, extracted core). The model's spur at 80% of its own full scale against the transistors' at 80% of theirs: 35.65/35.35 dB at tt, 35.66/35.37 dB at ss_cold, 35.72/35.55 dB at ss_hot and 35.62/35.41 dB at ff_hot (model: `make model-sweeps`; transistors: the datasheet's corners run, extracted core). The model reads 0.2 to 0.3 dB higher, from its two-pole output at 100 and 200 MHz; neither reaches 36 dB. The model_spur_floor row holds the model at 30 dB.
+     - twotone_spur row at every corner (least 35.36 dB at tt, extracted core). The model's spur at 80% of its own full scale against the transistors' at 80% of theirs: 35.65/35.36 dB at tt, 35.67/35.36 dB at ss_cold, 35.72/35.56 dB at ss_hot and 35.63/35.42 dB at ff_hot (model: `make model-sweeps`; transistors: the datasheet's corners run, extracted core). The model reads 0.2 to 0.3 dB higher, from its two-pole output at 100 and 200 MHz; neither reaches 36 dB. The model_spur_floor row holds the model at 30 dB.
 
 Second reading
 --------------
@@ -115,17 +115,17 @@ Review of the first circuit
      - The offset bench divided by the output for a fixed 250 mV tone, which at the hot corners reads 1.4 times the full-scale output, so offset was understated by as much.
      - blocks offset_3sigma at the hot corners
      - The offset bench divides the output at zero input by 0.9·K·FS² of the same sample at the same corner, from one staircase run through the full-scale include.
-     - offset_3sigma row, 30 samples at every corner: pending, worst -10.85% at ss_hot (extracted core).
+     - offset_3sigma row, 30 samples at every corner: met, worst -9.22% at ss_hot (extracted core), and marginal in expectation (see doc/design_notes.md).
    * - CR-2
      - Full scale fell from 274 to 208 mV between -40 and 85 C at tt, since vr sat about 38 mV above the n·Ut·ln 4 floor, and mismatch spread it by 5.3% sigma.
      - blocks fs_mismatch
      - vr gets a PTAT share of about a third from lsq_ptat (a 1:8 nfet_01v8 pair over res_high_po, injected into the divider tap), and MA and MB become two and eight units.
-     - fs_range, fs_corners and fs_mismatch rows at every corner (232.3 to 256.5 mV nominal, samples 218.5 to 276.7 mV, extracted core); ``make sweeps`` records full scale from -40 to 85 C at tt in doc/sweeps.md.
+     - fs_range, fs_corners and fs_mismatch rows at every corner (232.6 to 256.8 mV nominal, samples 221.3 to 266.0 mV, extracted core); ``make sweeps`` records full scale from -40 to 85 C at tt in doc/sweeps.md.
    * - CR-3
      - A linear PTAT leaves both temperature ends under the value at 27 C, and with process and 5.3% sigma of mismatch the samples leave the range.
      - loses margin on the range
      - Corners and temperature are budgeted at 8% of the 250 mV design centre; no curvature term was needed. The regulator pair, the largest contributor, became a 600 um² pfet_01v8 pair.
-     - fs_corners row (230 to 270 mV, worst 232.3 mV at ss_cold, extracted core); full-scale contributor table in doc/fullscale_contributors.md (root sum 6.3 mV at tt against 5.8 mV measured).
+     - fs_corners row (230 to 270 mV, worst 232.6 mV at ss_cold, extracted core); full-scale contributor table in doc/fullscale_contributors.md (root sum 6.2 mV at tt against 5.6 mV measured).
    * - CR-4
      - A PTAT made by an unequal regulator pair puts 2.1 mV sigma straight into vr.
      - voids that form
@@ -134,8 +134,8 @@ Review of the first circuit
    * - CR-5
      - The followers' 2 mV sigma is fixed in millivolts while the hot full-scale output is 55 to 80 mV.
      - loses margin on offset
-     - The replica's standing current tracks 2IB through a res_high_po drop on its units' drains, the replica has four times the area, the followers are 30 um² nfet_01v8, and RL is 5.7 um wide. No current went to swing.
-     - offset contributor table in doc/offset_contributors.md (root sum 2.6% at tt, 3.2% at ss_hot); core bench row standing_current (at most 0.16%, extracted); offset_3sigma row.
+     - The replica's standing current tracks 2IB through a res_high_po drop on its units' drains, the replica's pairs run at four times the unit's length, the followers are 30 um² nfet_01v8, and RL is 5.7 um wide. No current went to swing.
+     - offset contributor table in doc/offset_contributors.md (root sum 2.5% at tt, 2.9% at ss_hot); core bench row standing_current (at most 0.17%, extracted); offset_3sigma row.
    * - CR-6
      - K read from two small levels can pass a 9.5% offset as 8%.
      - voids the offset proof

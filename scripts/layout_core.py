@@ -16,10 +16,10 @@ DEVICES = {
     "tail2": ("tail2", "nbias", "vss", 8.6, 0.63, 21),
     "cascode1": ("source1", "ncas", "tail1", 8.6, 0.15, 21),
     "cascode2": ("source2", "ncas", "tail2", 8.6, 0.15, 21),
-    "m5": ("replica_drain", "vcm", "source3", 8.6, 1.26, 2),
-    "m6": ("replica_drain", "vcm", "source4", 8.6, 1.26, 2),
-    "m7": ("vdd", "vcm", "source3", 8.6, 1.26, 4),
-    "m8": ("vdd", "vcm", "source4", 8.6, 1.26, 4),
+    "m5": ("replica_drain", "vcm", "source3", 8.6, 2.52, 2),
+    "m6": ("replica_drain", "vcm", "source4", 8.6, 2.52, 2),
+    "m7": ("vdd", "vcm", "source3", 8.6, 2.52, 4),
+    "m8": ("vdd", "vcm", "source4", 8.6, 2.52, 4),
     "tail3": ("tail3", "nbias", "vss", 8.6, 0.63, 3),
     "tail4": ("tail4", "nbias", "vss", 8.6, 0.63, 3),
     "cascode3": ("source3", "ncas", "tail3", 8.6, 0.15, 3),
@@ -27,7 +27,7 @@ DEVICES = {
 }
 # name: terminals, width, length of the res_high_po body
 RESISTORS = {
-    "replica_drop": ("ref", "replica_drain", 2.85, 12.0),
+    "replica_drop": ("ref", "replica_drain", 2.85, 22.0),
 }
 RF_NETS = {"source1", "source2", "source3", "source4"}
 
@@ -94,7 +94,7 @@ def fingers(name):
 # m5 m6 m8 m7 m7 m8 m3 m1 sum m2 ..., so main and replica pairs share it, with M7 and M8 in
 # common centroid. The main units stay single 8.6 um fingers: 4.3 um halves fall in another model
 # bin than the shifters' fingers, which would move the unit's share of its tail differently in the
-# main (1:20) and replica (1:2) halves. The replica's fingers are as wide, twice as long.
+# main (1:20) and replica (1:2) halves. The replica's fingers are as wide, four times as long.
 main_left = fingers("m3") // 2
 replica_left = fingers("m7") // 2
 SQUARER_LEFT = (pairs("m4", "m3", fingers("m4") - main_left, main_left - 1)

@@ -6,15 +6,15 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ff_cold_res_high | ff_hot_low_supply_res_high | ff_hot_low_supply_res_low | ss_cold_high_supply | ss_cold_res_low | ss_hot_res_low |
 |---|---|---|---|---|---|---|---|
-| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 874.07 MHz | 728.36 MHz | 944.35 MHz | 866.13 MHz | 1103.6 MHz | 918.62 MHz |
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 233 mV | 241.62 mV | 250.34 mV | 235.46 mV | 242.1 mV | 251.04 mV |
-| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.1974 % | 0.20191 % | 0.069593 % | 0.21019 % | 0.11111 % | 0.087058 % |
-| Phase margin of the constant-overdrive bias loop | at least 60 | 91.733 deg | 88.892 deg | 87.383 deg | 91.427 deg | 89.496 deg | 86.778 deg |
-| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 233 mV | 241.62 mV | 250.34 mV | 235.46 mV | 242.1 mV | 251.04 mV |
-| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 233 mV | 241.62 mV | 250.34 mV | 235.46 mV | 242.1 mV | 251.04 mV |
-| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 67.645 deg | 74.613 deg | 70.573 deg | 67.628 deg | 66.832 deg | 70.652 deg |
-| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0030596 % | 0.0049162 % | 0.0046963 % | 0.0029604 % | 0.0031407 % | 0.0043217 % |
-| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 449.42 mV | 114.61 mV | 116.95 mV | 560.87 mV | 207.81 mV | 228.01 mV |
-| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 481.46 mV | 480.65 mV | 448.07 mV | 349.16 mV | 351.18 mV | 321.37 mV |
-| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 153.05 mV | 114.69 mV | 114.43 mV | 155.64 mV | 113.15 mV | 106.31 mV |
-| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 466.28 mV | 325.49 mV | 388.18 mV | 463.5 mV | 257.38 mV | 374.86 mV |
+| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 875.22 MHz | 729.9 MHz | 946.19 MHz | 867.6 MHz | 1105.8 MHz | 920.1 MHz |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
+| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.19704 % | 0.20257 % | 0.070901 % | 0.21019 % | 0.12551 % | 0.087058 % |
+| Phase margin of the constant-overdrive bias loop | at least 60 | 91.733 deg | 88.891 deg | 87.382 deg | 91.427 deg | 89.495 deg | 86.777 deg |
+| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
+| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
+| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 67.645 deg | 74.638 deg | 70.579 deg | 67.628 deg | 66.832 deg | 70.652 deg |
+| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0030596 % | 0.0049238 % | 0.0046979 % | 0.0029604 % | 0.0031405 % | 0.0043217 % |
+| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 449.42 mV | 114.61 mV | 116.95 mV | 560.87 mV | 207.82 mV | 228.01 mV |
+| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 481.46 mV | 480.64 mV | 448.06 mV | 349.16 mV | 351.18 mV | 321.37 mV |
+| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 153.05 mV | 114.7 mV | 114.45 mV | 155.63 mV | 113.22 mV | 106.43 mV |
+| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 466.43 mV | 325.5 mV | 388.29 mV | 463.67 mV | 257.55 mV | 375 mV |

@@ -48,7 +48,11 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **The contributor deck skipped three steps,** because the step index read from the deck's parameter was not exactly an integer. It now takes the nearest integer.
 - **Scratch reruns outside signoff drew other mismatch samples,** since signoff runs ngspice with ngbehavior=hsa. Scratch folders need a .spiceinit with that setting. Adding an instance to a cell also changes every later mismatch draw, so the 30 fixed seeds are a new sample set after such a change.
 
-- **Offset over 10% at 3 sigma at the hot corners on the extracted core (open).** Measured against each sample's own full-scale output, the first circuit gave -13.45 to +9.72% at ss_hot (mean -1.87%, sigma 3.86%, schematic). Attempt 1, the changes above (replica tracking, regular-threshold followers, four times the replica's area, a wider RL), brought the schematic to -6.40/+6.87% at tt and -8.54/+7.79% at ss_hot. On the extracted core the same 30 seeds give sigma 3.01% (tt), 3.04% (ss_cold), 3.56% (ss_hot) and 3.28% (ff_hot), and mean - 3 sigma reaches -10.85% at ss_hot and -10.15% at ff_hot (`signoff sim signoff/leesquare.toml offset fs -j 8`, extracted core). The contributor tables give a root sum of 2.6% at tt and 3.2% at ss_hot, and both sample sets (2.21% and 3.01% at tt) lie about 15% either side of it, near the 13% standard error of a 30-sample sigma, since the extracted core's extra devices change every later draw. The row is therefore marginal in expectation, not only in this draw. M1 and M2 lead (2.4% at ss_hot); their area is tied to fT and to the shifters, so the next attempt is the replica's tails (1.3%) and the followers (1.0%).
+- **Offset over 10% at 3 sigma at the hot corners on the extracted core.** Measured against each sample's own full-scale output, the first circuit gave -13.45 to +9.72% at ss_hot (mean -1.87%, sigma 3.86%, schematic). Attempt 1, the changes above (replica tracking, regular-threshold followers, four times the replica's area, a wider RL), brought the schematic to -6.40/+6.87% at tt and -8.54/+7.79% at ss_hot. On the extracted core the same 30 seeds give sigma 3.01% (tt), 3.04% (ss_cold), 3.56% (ss_hot) and 3.28% (ff_hot), and mean - 3 sigma reaches -10.85% at ss_hot and -10.15% at ff_hot (`signoff sim signoff/leesquare.toml offset fs -j 8`, extracted core). The contributor tables give a root sum of 2.6% at tt and 3.2% at ss_hot, and both sample sets (2.21% and 3.01% at tt) lie about 15% either side of it, near the 13% standard error of a 30-sample sigma, since the extracted core's extra devices change every later draw. The row is therefore marginal in expectation, not only in this draw. M1 and M2 lead (2.4% at ss_hot); their area is tied to fT and to the shifters, so the next attempts went to the replica and the output stage.
+  - Attempt 2 as first planned, replica tails at four times the area, was not drawn. The tails must copy nbias's own 0.63 um finger at its Vds: a stack of two 0.63 um fingers carries 0.455 to 0.471 of a finger, not 0.5, so the standing error went to 5.3 to 8.9% of 2IB; stacks of 0.5 um fingers meet the 1% row but move the error by -0.52 to +0.63% of 2IB over the corners, about 1.5 points of offset (scratch decks of the core bench, schematic, reltol 1e-6).
+  - Attempt 2 as drawn: M5 to M8 at four times the unit's length (8.6/2.52 fingers). The pairs split their tails by width ratio alone, so they need not share the unit's density; at L = 2.52 a millivolt moves the replica's current by 0.22% of 2IB instead of 0.32% (core bench, ss_hot), and sigma falls by 1/sqrt(2). The longer units lose less current to their shifters, so the drop resistor went from 1.5 to 2.75 kohm, and standing_current stays at 0.05 to 0.17% of 2IB. The core grows to 82.0 by 36.7 um. On the locked 30 samples (extracted core) mean - 3 sigma is -7.93, -7.73, -9.22 and -8.61% at tt, ss_cold, ss_hot and ff_hot, so the row is met (samples run of `make datasheet`, extracted core).
+  - Attempt 3: attempt 2 plus 44 um^2 followers and 151 um^2 sinks. On the same draw sigma fell only from 3.03 to 3.00% at ss_hot, while the envelope fell from 714 to 610 MHz at ss_hot (60 um^2 followers left 506 MHz). We did not keep it: it buys 1% of sigma for 15% of the envelope.
+  - The row stays marginal in expectation. Two further seeds of the attempt-3 circuit at ss_hot gave -10.35/+11.16% and -10.97/+11.62% (`--seed 2`, `--seed 3`), and the contributor tables put the root sum at 2.92% at ss_hot and 2.50% at tt (3.21% and 2.60% before; `make contributors`, schematic), against 3.03% and 2.59% from the locked samples on the extracted core. The extracted core spreads more than the table, partly because each 8.6 um finger there takes the kit's narrow-width factor of about 6%. M1, M2 and the replica tails now hold about 80% of the variance, and neither shrinks without fT or current.
 
 ## Extracted core
 

@@ -6,46 +6,46 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -3.31/mV | 3.63 |
-| MB | 0.54 mV | +5.06/mV | 2.73 |
-| regulator pair | 0.239 mV, 0.239 mV | -6.17/mV, +6.29/mV | 2.11 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.843/mV, -0.891/mV | 1.94 |
-| regulator loads | 0.331 mV, 0.331 mV | -3.9/mV, +4.09/mV | 1.87 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.95/mV, +2.86/mV | 1.34 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.896/mV, -2.65/mV, +1.81/mV | 1.09 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.91/mV, -1.91/mV | 0.754 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.25/%, +1.29/%, +1.29/%, +1.29/%, +1.29/% | 0.55 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.857/mV, +0.905/mV | 0.424 |
-| main tails | 0.332 mV, 0.332 mV | -0.83/mV, -0.879/mV | 0.402 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.049/mV, +0.05/mV | 0.381 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.968/%, -0.968/% | 0.229 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.044/mV, +0.047/mV | 0.194 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.076/mV, +0.027/mV | 0.17 |
-| 39 further groups, each under 1% of the total | | | 0.107 |
+| MA | 1.1 mV | -3.29/mV | 3.61 |
+| MB | 0.54 mV | +5.05/mV | 2.73 |
+| regulator pair | 0.239 mV, 0.239 mV | -6.09/mV, +6.31/mV | 2.1 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.862/mV, -0.903/mV | 1.97 |
+| regulator loads | 0.331 mV, 0.331 mV | -4/mV, +4.1/mV | 1.9 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.95/mV, +2.87/mV | 1.35 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.898/mV, -2.66/mV, +1.82/mV | 1.09 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.91/mV, -1.92/mV | 0.755 |
+| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.23/%, +1.29/%, +1.29/%, +1.29/%, +1.29/% | 0.549 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.877/mV, +0.917/mV | 0.432 |
+| main tails | 0.332 mV, 0.332 mV | -0.834/mV, -0.874/mV | 0.401 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.05/mV, +0.05/mV | 0.385 |
+| PTAT resistor | 0.168 %, 0.168 % | -0.97/%, -0.97/% | 0.23 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.092/mV, +0.034/mV | 0.21 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.045/mV, +0.047/mV | 0.196 |
+| 39 further groups, each under 1% of the total | | | 0.0702 |
 
 Root sum of squares: 6.07 mV.
-Sigma of the 30 mismatch samples: 5.55 mV (a sample sigma of 30 has a standard error of about 13%).
+Sigma of the 30 mismatch samples: 5.44 mV (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -3.42/mV | 3.75 |
-| MB | 0.54 mV | +5.13/mV | 2.77 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.998/mV, -1.03/mV | 2.27 |
-| regulator pair | 0.239 mV, 0.239 mV | -6.57/mV, +6.46/mV | 2.2 |
-| regulator loads | 0.331 mV, 0.331 mV | -3.75/mV, +3.83/mV | 1.78 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -3.06/mV, +2.96/mV | 1.39 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.93/mV, -2.74/mV, +1.88/mV | 1.13 |
-| PTAT pair | 0.373 mV, 0.131 mV | +2.09/mV, -2.09/mV | 0.827 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.5/%, +1.33/%, +1.33/%, +1.33/%, +1.33/% | 0.573 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1.03/mV, +1.06/mV | 0.503 |
-| main tails | 0.332 mV, 0.332 mV | -0.962/mV, -0.997/mV | 0.46 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.043/mV, +0.043/mV | 0.331 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.115/mV, +0.045/mV | 0.272 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.895/%, -0.895/% | 0.212 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.038/mV, +0.039/mV | 0.164 |
-| 39 further groups, each under 1% of the total | | | 0.0654 |
+| MA | 1.1 mV | -3.31/mV | 3.62 |
+| MB | 0.54 mV | +5.27/mV | 2.85 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.982/mV, -1.01/mV | 2.23 |
+| regulator pair | 0.239 mV, 0.239 mV | -6.36/mV, +6.33/mV | 2.14 |
+| regulator loads | 0.331 mV, 0.331 mV | -3.62/mV, +3.71/mV | 1.72 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.96/mV, +2.87/mV | 1.35 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.901/mV, -2.66/mV, +1.82/mV | 1.09 |
+| PTAT pair | 0.373 mV, 0.131 mV | +2.03/mV, -2.02/mV | 0.801 |
+| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.39/%, +1.29/%, +1.29/%, +1.29/%, +1.29/% | 0.554 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1.01/mV, +1.04/mV | 0.495 |
+| main tails | 0.332 mV, 0.332 mV | -0.936/mV, -0.966/mV | 0.447 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.041/mV, +0.042/mV | 0.32 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.112/mV, +0.044/mV | 0.266 |
+| PTAT resistor | 0.168 %, 0.168 % | -0.867/%, -0.867/% | 0.206 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.036/mV, +0.038/mV | 0.158 |
+| 39 further groups, each under 1% of the total | | | 0.0592 |
 
-Root sum of squares: 6.31 mV.
-Sigma of the 30 mismatch samples: 5.76 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 6.2 mV.
+Sigma of the 30 mismatch samples: 5.61 mV (a sample sigma of 30 has a standard error of about 13%).

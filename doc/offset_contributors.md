@@ -6,36 +6,36 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -1.07/mV, -1.07/mV | 2.38 |
-| replica tails | 0.889 mV, 0.889 mV | +1.03/mV, +1.03/mV | 1.3 |
-| followers | 0.666 mV, 0.666 mV | +1.06/mV, -1.06/mV | 1 |
-| M5, M6 (replica units) | 0.737 mV, 0.737 mV | +0.763/mV, +0.763/mV | 0.796 |
-| M7, M8 (replica shifters) | 0.517 mV, 0.517 mV | -0.765/mV, -0.765/mV | 0.559 |
-| RL | 0.17 %, 0.17 % | +2.13/%, -2.16/% | 0.515 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1.06/mV, +1.06/mV | 0.51 |
-| main tails | 0.332 mV, 0.332 mV | -1.04/mV, -1.04/mV | 0.49 |
-| follower sinks | 0.505 mV, 0.505 mV | -0.634/mV, +0.634/mV | 0.453 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.023/mV, +0.023/mV | 0.0779 |
-| 44 further groups, each under 1% of the total | | | 0.041 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -1.01/mV, -1.01/mV | 2.26 |
+| replica tails | 0.889 mV, 0.889 mV | +0.972/mV, +0.972/mV | 1.22 |
+| followers | 0.666 mV, 0.666 mV | +1.01/mV, -1.01/mV | 0.948 |
+| RL | 0.17 %, 0.17 % | +2.01/%, -2.04/% | 0.487 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1/mV, +1/mV | 0.482 |
+| main tails | 0.332 mV, 0.332 mV | -0.986/mV, -0.986/mV | 0.463 |
+| follower sinks | 0.505 mV, 0.505 mV | -0.6/mV, +0.6/mV | 0.429 |
+| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.509/mV, +0.509/mV | 0.365 |
+| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.509/mV, -0.509/mV | 0.257 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.022/mV, +0.022/mV | 0.0743 |
+| 44 further groups, each under 1% of the total | | | 0.0552 |
 
-Root sum of squares: 3.21 %.
-Sigma of the 30 mismatch samples: 2.72 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.92 %.
+Sigma of the 30 mismatch samples: 2.69 % (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.875/mV, -0.876/mV | 1.96 |
-| replica tails | 0.889 mV, 0.889 mV | +0.836/mV, +0.836/mV | 1.05 |
-| followers | 0.666 mV, 0.666 mV | +0.821/mV, -0.821/mV | 0.773 |
-| M5, M6 (replica units) | 0.737 mV, 0.737 mV | +0.623/mV, +0.623/mV | 0.65 |
-| M7, M8 (replica shifters) | 0.517 mV, 0.517 mV | -0.624/mV, -0.624/mV | 0.456 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.868/mV, +0.868/mV | 0.418 |
-| RL | 0.17 %, 0.17 % | +1.67/%, -1.7/% | 0.407 |
-| main tails | 0.332 mV, 0.332 mV | -0.842/mV, -0.842/mV | 0.396 |
-| follower sinks | 0.505 mV, 0.505 mV | -0.467/mV, +0.467/mV | 0.333 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0189/mV, +0.0189/mV | 0.0639 |
-| 44 further groups, each under 1% of the total | | | 0.0253 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.874/mV, -0.874/mV | 1.95 |
+| replica tails | 0.889 mV, 0.889 mV | +0.832/mV, +0.832/mV | 1.05 |
+| followers | 0.666 mV, 0.666 mV | +0.82/mV, -0.82/mV | 0.772 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.866/mV, +0.866/mV | 0.417 |
+| RL | 0.17 %, 0.17 % | +1.67/%, -1.7/% | 0.406 |
+| main tails | 0.332 mV, 0.332 mV | -0.84/mV, -0.84/mV | 0.395 |
+| follower sinks | 0.505 mV, 0.505 mV | -0.466/mV, +0.466/mV | 0.333 |
+| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.44/mV, +0.44/mV | 0.316 |
+| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.44/mV, -0.44/mV | 0.222 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0192/mV, +0.0192/mV | 0.0648 |
+| 44 further groups, each under 1% of the total | | | 0.0273 |
 
-Root sum of squares: 2.6 %.
-Sigma of the 30 mismatch samples: 2.21 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.5 %.
+Sigma of the 30 mismatch samples: 2.31 % (a sample sigma of 30 has a standard error of about 13%).
