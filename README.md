@@ -36,7 +36,7 @@ The behavioural model (model/model.py) takes v, the differential voltage at the 
 
 ## Results
 
-All figures come from one run, the CI run of 2026-12-21 (`.ci/run` on a clean clone of the commit "CI_COMMIT", CI_TIME on 8 cores), which calls `signoff run signoff/leesquare.toml` and `signoff run signoff/lsq_core.toml`. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
+All figures come from one run, the CI run of 2026-12-21 (`.ci/run` on a clean clone of the commit "Replica pairs at four times the unit's length (offset attempt 2, attempt 3 recorded); datasheet, model sweeps, contributor, crossing and sweep records on the new core", 13 min 9 s on 8 cores), which calls `signoff run signoff/leesquare.toml` and `signoff run signoff/lsq_core.toml`; both end SIGNOFF PASS. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Rows of our own, from the design reviews:
 | fs_typical: full scale at tt | 243.75 to 256.25 mV | 252.1 mV | 252.1 mV | tt | met |
 | fs_spread: full scale at every corner | 205 to 292.5 mV | 252.1 mV | 232.6 mV | ss_cold | met |
 | fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 252.1 mV | 232.6 mV | ss_cold | met |
-| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | σ 5.2 mV | 221.3 mV | ss_cold, sample 2 | met |
+| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | σ 5.2 mV | 221.4 mV | ss_cold, sample 2 | met |
 | flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 1.82 dB | 1.98 dB | ss_hot | met |
 | harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 29.6 dB | 27.8 dB | ff_hot | met |
 | supply_margin: supply current at tt | at most 3.42 mA | 3.375 mA | 3.375 mA | tt | met |
