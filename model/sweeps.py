@@ -109,6 +109,13 @@ def footer(figure, source):
     figure.text(0.01, 0.01, f"model/sweeps.py, model parameters from {source}", fontsize=6, color="gray")
 
 
+def save(figure, source, path):
+    footer(figure, source)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_spur(results, source, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner, figures in results.items():
@@ -121,10 +128,7 @@ def plot_spur(results, source, path):
     axes.set_title("Two tones at 4.0 and 4.1 GHz, model")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    footer(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, source, path)
 
 
 def plot_conversion(results, source, path):
@@ -140,10 +144,7 @@ def plot_conversion(results, source, path):
     axes.set_title(f"Conversion at {1e3*FLATNESS_AMPLITUDE:.0f} mV peak, model")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    footer(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, source, path)
 
 
 def plot_offset(results, source, path):
@@ -159,10 +160,7 @@ def plot_offset(results, source, path):
     axes.set_title(f"Offset under mismatch, model, seed {model.SEED}")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    footer(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, source, path)
 
 
 # DOCUMENT
