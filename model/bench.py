@@ -292,9 +292,7 @@ def fit_static(split, output, limit):
             raise ValueError(f"only {np.count_nonzero(used)} points of the static transfer under {limit:.3g} V")
         terms = np.column_stack([np.ones(np.count_nonzero(used)), split[used], split[used]**2, split[used]**4])
         a, linear, b, c = np.linalg.lstsq(terms, output[used], rcond=None)[0]
-        if b <= 0 or c >= 0:
-            raise ValueError(f"static transfer is not a compressing square law (b {b:.3g}, c {c:.3g})")
-        limit = math.sqrt(-0.4*b/(3*c))
+        limit = model.full_scale_drive(b, c, "static transfer")
     return {"a": float(a), "linear": float(linear), "b": float(b), "c": float(c), "limit": float(limit)}
 
 
@@ -348,7 +346,6 @@ def main():
     run(folder, "start", start_deck(header, netlist))
     starts = nodesets(os.path.join(folder, "nodes.txt"))
     log = run(folder, "blocks", blocks_deck(header, netlist, groups, starts))
-    rest = printed(log, "rest")
     body = printed(log, "@r.xdut.xsignal.xload.rbody[resistance]")
     head = printed(log, "@r.xdut.xsignal.xload.rhead[resistance]")
     sigmas = [resistor_sigma(*sigma, body, head) if isinstance(sigma, tuple) else sigma for sigma in sigmas]
@@ -433,7 +430,7 @@ def main():
     print(f"output_fit_error_pct = {100*output_fit['fit_error']:.6g}")
     print(f"noise_zero_uv = {1e6*parameters['noise']['zero_input']:.6g}")
     print(f"noise_full_uv = {1e6*parameters['noise']['full_scale']:.6g}")
-    samples = model.offset_samples(parameters, 1000, 1)
+    samples = model.offset_samples(parameters, 1000, model.SEED)
     print(f"offset_sigma_pct = {np.std(samples, ddof=1):.6g}")
 
 

@@ -150,12 +150,15 @@ def small_signal_conversion(p, frequency=REFERENCE_FREQUENCY):
     return p["static"]["b"]*float(abs(drive(p, frequency)))**2/2
 
 
-def full_scale(p, frequency=REFERENCE_FREQUENCY):
-    b, c = p["static"]["b"], p["static"]["c"]
+def full_scale_drive(b, c, where):
+    # Drive amplitude u where 3c u^4/8 = -COMPRESSION b u^2/2
     if b <= 0 or c >= 0:
-        raise ValueError(f"{p['corner']}: b = {b:g} and c = {c:g} give no compression, so no full scale")
-    # 3c|T|^4 A^2/8 = -COMPRESSION b|T|^2/2
-    return math.sqrt(-4*COMPRESSION*b/(3*c))/float(abs(drive(p, frequency)))
+        raise ValueError(f"{where}: b = {b:g} and c = {c:g} give no compression, so no full scale")
+    return math.sqrt(-4*COMPRESSION*b/(3*c))
+
+
+def full_scale(p, frequency=REFERENCE_FREQUENCY):
+    return full_scale_drive(p["static"]["b"], p["static"]["c"], p["corner"])/float(abs(drive(p, frequency)))
 
 
 def full_scale_output(p):

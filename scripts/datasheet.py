@@ -162,20 +162,6 @@ def read_tones(path):
             "ripple": data[:, 5], "input_cap": data[:, 7]}
 
 
-def envelope_response(folder):
-    spacings, amplitudes = [], []
-    for path in glob.glob(os.path.join(folder, "envelope_*.txt")):
-        spacing = float(os.path.basename(path)[len("envelope_"):-len(".txt")])*1e6
-        time, value = measure.read_trace(path)
-        stop = time[-1] + (time[1] - time[0])
-        spacings.append(spacing)
-        amplitudes.append(measure.tone_amplitude(time, value, spacing, stop - measure.beat_window(spacing), stop))
-    if len(spacings) < 3:
-        raise ValueError(f"{folder}: fewer than three envelope traces")
-    order = np.argsort(spacings)
-    return np.array(spacings)[order], np.array(amplitudes)[order]
-
-
 def spectrum(path, window=20e-9):
     time, value = measure.read_trace(path)
     step = time[1] - time[0]
@@ -395,7 +381,7 @@ def collect(arguments, root):
         os.path.join(run_folder(runs, "fs", corner), "fullscale_levels.txt")))
     data["tones"] = per_corner(corners, lambda corner: read_tones(
         os.path.join(run_folder(runs, "flat", corner), "flat_tones.txt")))
-    data["envelope"] = per_corner(corners, lambda corner: envelope_response(run_folder(runs, "envelope", corner)))
+    data["envelope"] = per_corner(corners, lambda corner: measure.envelope_response(run_folder(runs, "envelope", corner)))
     data["spectrum"] = per_corner(corners, lambda corner: spectrum(
         os.path.join(run_folder(runs, "twotone", corner), "twotone.txt")))
 

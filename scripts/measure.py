@@ -71,9 +71,10 @@ def twotone(folder):
     return {"spur_dbc": spur_dbc(time, value, 100e6, stop - 20e-9, stop)}
 
 
-def envelope(folder):
+def envelope_response(folder):
+    # Beat amplitude against tone spacing, in rising spacing
     spacings, amplitudes = [], []
-    for path in sorted(glob.glob(os.path.join(folder, "envelope_*.txt"))):
+    for path in glob.glob(os.path.join(folder, "envelope_*.txt")):
         spacing = float(os.path.basename(path)[len("envelope_"):-len(".txt")])*1e6
         time, value = read_trace(path)
         stop = time[-1] + (time[1] - time[0])
@@ -81,7 +82,12 @@ def envelope(folder):
         amplitudes.append(tone_amplitude(time, value, spacing, stop - beat_window(spacing), stop))
     if len(spacings) < 3:
         raise ValueError(f"{folder}: fewer than three envelope traces")
-    return {"bw_mhz": bandwidth(spacings, amplitudes)/1e6}
+    order = np.argsort(spacings)
+    return np.array(spacings)[order], np.array(amplitudes)[order]
+
+
+def envelope(folder):
+    return {"bw_mhz": bandwidth(*envelope_response(folder))/1e6}
 
 
 def main(arguments):

@@ -160,12 +160,12 @@ def test_envelope_response_sorted_by_spacing(tmp_path):
     for spacing, amplitude in ((600, 0.5), (50, 1.0), (400, 0.9)):
         time = np.arange(0, 2e-9 + measure_window(spacing), 5e-12)
         write_trace(tmp_path/f"envelope_{spacing}.txt", time, amplitude*np.cos(2*np.pi*spacing*1e6*time))
-    spacings, amplitudes = datasheet.envelope_response(str(tmp_path))
+    spacings, amplitudes = datasheet.measure.envelope_response(str(tmp_path))
     assert spacings == pytest.approx([50e6, 400e6, 600e6])
     assert amplitudes == pytest.approx([1.0, 0.9, 0.5], rel=1e-3)
     os.remove(tmp_path/"envelope_600.txt")
     with pytest.raises(ValueError, match="fewer than three"):
-        datasheet.envelope_response(str(tmp_path))
+        datasheet.measure.envelope_response(str(tmp_path))
 
 
 def measure_window(spacing):
