@@ -65,7 +65,7 @@ nqs: build/requirements.done
 # MODEL SWEEPS
 # Outside CI: two-tone power, conversion over the band and a 1000-sample offset histogram on the
 # model at each corner, from the model bench's parameters; recorded in doc/model_sweeps.md.
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 model-sweeps: build/requirements.done layout
 	rm -rf build/model/runs
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs | tail -n 1
@@ -97,10 +97,10 @@ contributors: build/requirements.done
 	python3 scripts/contributors.py tables build/contributors/steps build/contributors/samples doc/offset_contributors.md doc/fullscale_contributors.md
 
 # DATASHEET
-# Outside CI: every bench and the model at the four corners, the offset samples and full scale over
+# Outside CI: every bench and the model at the five corners, the offset samples and full scale over
 # temperature, then doc/datasheet.md and its plots from those runs (scripts/datasheet.py).
 DATASHEET_RUNS := build/datasheet
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 DATASHEET_JOBS ?= 3
 datasheet: build/requirements.done layout tables
 	rm -rf $(DATASHEET_RUNS)
