@@ -11,17 +11,19 @@ build/requirements.done: requirements.txt
 	mkdir -p build && touch $@
 
 # MAIN JOB
-# Every main bench of the whole circuit at tt, then one table of their figures.
-all: build/requirements.done layout $(MAIN_BENCHES:%=$(RUNS)/leesquare.sim.%/spec/table.md)
-	@echo
-	@echo "leesquare at tt, lsq_core extracted, from signoff sim:"
-	@head -n 2 $(RUNS)/leesquare.sim.swing/spec/table.md
-	@for bench in $(MAIN_BENCHES); do tail -n +3 $(RUNS)/leesquare.sim.$$bench/spec/table.md; done
-
-$(RUNS)/leesquare.sim.%/spec/table.md: FORCE
-	-signoff sim $(CONFIG) $* --corner tt
-
-FORCE:
+# Every main bench of the whole circuit at tt, then one table of their figures. Every bench runs even
+# after one fails, and the job then fails, so exit 0 means that every figure was made and met.
+all: build/requirements.done layout
+	@status=0; \
+	for bench in $(MAIN_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out $(RUNS)/leesquare.sim.$$bench || status=1; \
+	done; \
+	echo; \
+	echo "leesquare at tt, lsq_core extracted, from signoff sim:"; \
+	head -n 2 $(RUNS)/leesquare.sim.swing/spec/table.md; \
+	for bench in $(MAIN_BENCHES); do tail -n +3 $(RUNS)/leesquare.sim.$$bench/spec/table.md || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "make: a bench failed or missed a row, see its lines above"; fi; \
+	exit $$status
 
 # SIZING TABLES
 # gm/ID, current density and fT of the four device families at tt, 27 C, into build/sizing
@@ -78,7 +80,9 @@ model-speed: build/requirements.done layout
 	python3 model/sweeps.py speed
 
 # LAYOUT
-# lsq_core drawn by scripts/layout_core.py; its plot in doc/ comes from KLayout's Python module
+# lsq_core drawn by scripts/layout_core.py; its plot in doc/ comes from KLayout's Python module, which
+# this kind of machine's tool Python has
+PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout layout_plot
 layout: build/requirements.done
 	python3 scripts/layout_core.py build/gds/lsq_core.gds
