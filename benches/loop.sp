@@ -53,6 +53,26 @@ let ota_pair_margin_mv = 1e3*(pair_p + pair_n - abs(pair_p - pair_n))/2
 let ota_tail_margin_mv = 1e3*(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat])
 echo "ota_pair_margin_mv = $&ota_pair_margin_mv"
 echo "ota_tail_margin_mv = $&ota_tail_margin_mv"
+
+* VR STAGE HEADROOM
+* Vds - Vdsat of the shunt, the pair, the mirror and its cascodes (the design review, LR-7);
+* the mirror's and the cascodes' figures are the worse of their two sides
+let shunt_margin_mv = 1e3*(@m.xbias.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ma_margin_mv = 1e3*(@m.xbias.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xma.msky130_fd_pr__nfet_01v8[vdsat])
+let mb_margin_mv = 1e3*(@m.xbias.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_a = @m.xbias.xmirror_a.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat]
+let mirror_b = @m.xbias.xmirror_b.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xmirror_b.msky130_fd_pr__pfet_01v8[vdsat]
+let mirror_margin_mv = 1e3*(mirror_a + mirror_b - abs(mirror_a - mirror_b))/2
+let cascode_a = @m.xbias.xcascode_a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xcascode_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cascode_b = @m.xbias.xcascode_b.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xcascode_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mirror_cascode_margin_mv = 1e3*(cascode_a + cascode_b - abs(cascode_a - cascode_b))/2
+let shunt_ua = @m.xbias.xshunt.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+echo "shunt_margin_mv = $&shunt_margin_mv"
+echo "ma_margin_mv = $&ma_margin_mv"
+echo "mb_margin_mv = $&mb_margin_mv"
+echo "mirror_margin_mv = $&mirror_margin_mv"
+echo "mirror_cascode_margin_mv = $&mirror_cascode_margin_mv"
+echo "shunt_ua = $&shunt_ua"
 echo "ib_ua = $&ib_ua"
 echo "vr_mv = $&vr_mv"
 echo "nbias_mv = $&nbias_mv"

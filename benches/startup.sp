@@ -1,12 +1,14 @@
-startup: bias settling after a 10 us supply ramp
+startup: bias settling after a 10 us supply ramp, with a prompt and a late reference
 
 * SUPPLY AND REFERENCE
-* the supply holds vdd for the .op and is given its 10 us ramp before the transient, since a
+* the supply holds vdd for the .op and is given its 10 us ramp before the transients, since a
 * transient-op fallback of the .op would otherwise follow the ramp to a supply near zero
-* vref comes from a bench source that is up before the supply, as it is on the tester;
-* the bias must then start from the supply ramp alone
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-vreference vrefsource 0 1.2
+* vref is a reference on the same supply: it follows vdd up to its 1.2 V clamp, behind 100 ohm.
+* reference_start is the reference's own start: at 1.2 V in the prompt case, and in the late
+* case held at zero to 14 us and up at 15 us, 5 us after the supply (the design review, LR-6)
+vstart reference_start 0 dc 1.2 pwl(0 1.2 1 1.2)
+breference vrefsource 0 v = min(min(v(vdd), v(reference_start)), 1.2)
 rreference vrefsource vref 100
 
 * INPUTS AT REST
@@ -33,56 +35,71 @@ set sink_op = $&sink_op
 set vr_op = $&vr_op
 set ptat_op = $&ptat_op
 
-* RAMP
+* A dead PTAT cell leaves the main loop alive at a lower vr, equal in .op and transient, so an
+* .op with the PTAT branch under half its 1.3 uA design current fails both cases by itself
+set dead = 0
+if $ptat_op lt 0.65e-6
+  echo "startup: the .op has a dead PTAT cell"
+  set dead = 1
+end
+
+* RAMPS
+* settle: vref rises with vdd, checked 2 us after the supply ramp ends (12 us).
+* settle_late: the late reference, checked 2 us after it settles (17 us).
+* Each tran is a new plot, so what the cases share is kept in variables, not vectors.
 let supply = @vsupply[dc]
 alter @vsupply[pwl] = [ 0 0 10u $&supply ]
-save v(vdd) v(xdut.nbias) v(xdut.xbias.vr) @m.xdut.xsignal.xsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xptat.xwide.msky130_fd_pr__nfet_01v8[id]
-tran 20n 40u 0 50n
-let sink = @m.xdut.xsignal.xsink.msky130_fd_pr__nfet_01v8[id]
-let ptat = @m.xdut.xptat.xwide.msky130_fd_pr__nfet_01v8[id]
-meas tran sink_12us find sink at=12u
-meas tran sink_40us find sink at=40u
-meas tran vr_12us find v(xdut.xbias.vr) at=12u
-meas tran vr_40us find v(xdut.xbias.vr) at=40u
-meas tran ptat_12us find ptat at=12u
-meas tran ptat_40us find ptat at=40u
+save v(vdd) v(vref) v(xdut.nbias) v(xdut.xbias.vr) @m.xdut.xsignal.xsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xptat.xwide.msky130_fd_pr__nfet_01v8[id]
+set check = 12u
+foreach case settle settle_late
+  tran 20n 40u 0 50n
+  let sink = @m.xdut.xsignal.xsink.msky130_fd_pr__nfet_01v8[id]
+  let ptat = @m.xdut.xptat.xwide.msky130_fd_pr__nfet_01v8[id]
+  meas tran {$case}_sink_check find sink at=$check
+  meas tran {$case}_sink_40us find sink at=40u
+  meas tran {$case}_vr_check find v(xdut.xbias.vr) at=$check
+  meas tran {$case}_vr_40us find v(xdut.xbias.vr) at=40u
+  meas tran {$case}_ptat_check find ptat at=$check
+  meas tran {$case}_ptat_40us find ptat at=40u
 
 * SETTLING
 * Each of the sink current, vr and the PTAT branch current is compared with the .op. A bias that
 * never started or locked elsewhere misses the .op at 40 us; 2.5 times that error exceeds the 5%
-* limit whenever it is above 2%. settle_pct is the worst of the three.
-let err12 = vector(3)
-let err40 = vector(3)
-let err12[0] = 100*abs(sink_12us/$sink_op - 1)
-let err12[1] = 100*abs(vr_12us/$vr_op - 1)
-let err12[2] = 100*abs(ptat_12us/$ptat_op - 1)
-let err40[0] = 100*abs(sink_40us/$sink_op - 1)
-let err40[1] = 100*abs(vr_40us/$vr_op - 1)
-let err40[2] = 100*abs(ptat_40us/$ptat_op - 1)
-let settle = err12
-let k = 0
-while k lt 3
-  if 2.5*err40[k] gt err12[k]
-    let settle[k] = 2.5*err40[k]
+* limit whenever it is above 2%. The figure is the worst of the three.
+  let error_check = vector(3)
+  let error_40us = vector(3)
+  let error_check[0] = 100*abs({$case}_sink_check/$sink_op - 1)
+  let error_check[1] = 100*abs({$case}_vr_check/$vr_op - 1)
+  let error_check[2] = 100*abs({$case}_ptat_check/$ptat_op - 1)
+  let error_40us[0] = 100*abs({$case}_sink_40us/$sink_op - 1)
+  let error_40us[1] = 100*abs({$case}_vr_40us/$vr_op - 1)
+  let error_40us[2] = 100*abs({$case}_ptat_40us/$ptat_op - 1)
+  let settle = error_check
+  let k = 0
+  while k lt 3
+    if 2.5*error_40us[k] gt error_check[k]
+      let settle[k] = 2.5*error_40us[k]
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-let settle_pct = vecmax(settle)
-let err12_pct = vecmax(err12)
-let err40_pct = vecmax(err40)
+  let settle_worst = vecmax(settle)
+  if $dead eq 1
+    let settle_worst = 100
+  end
+  let check_error = vecmax(error_check)
+  let final_error = vecmax(error_40us)
+  echo "{$case}_pct = $&settle_worst"
+  echo "{$case}_check_pct = $&check_error"
+  echo "{$case}_40us_pct = $&final_error"
 
-* A dead PTAT cell leaves the main loop alive at a lower vr, equal in .op and transient, so an
-* .op with the PTAT branch under half its 1.3 uA design current fails the row by itself
-if $ptat_op lt 0.65e-6
-  echo "startup: the .op has a dead PTAT cell"
-  let settle_pct = 100
+* LATE REFERENCE NEXT
+  set check = 17u
+  alter @vstart[pwl] = [ 0 0 14u 0 15u 1.2 ]
 end
+
 let sink_ua = $sink_op*1e6
 let vr_mv = $vr_op*1e3
 let ptat_ua = $ptat_op*1e6
-echo "settle_pct = $&settle_pct"
-echo "err12_pct = $&err12_pct"
-echo "err40_pct = $&err40_pct"
 echo "sink_ua = $&sink_ua"
 echo "vr_mv = $&vr_mv"
 echo "ptat_ua = $&ptat_ua"

@@ -55,9 +55,9 @@ xtap_filter tap vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 * 100 MHz, so MB keeps its full gm inside the bias loop's band; a slower shunt let MA win there
 xfollower follower_drain follower_gate vr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ weak inversion, gm/ID 23 at 0.25 uA/um (tables), so its gate sits low enough for the regulator
 xfollower_load follower_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA at 0.62 uA/um (tables), also the shunt's least current
-xfollower_compensation follower_drain vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, follower loop crossover near 40 MHz
+xfollower_compensation follower_drain vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, follower loop crossover near 50 MHz
 xshunt_gate follower_drain shunt_gate vss sky130_fd_pr__res_high_po w=2.85 l=0.5   $ 200 ohm, the loop bench breaks the follower loop here
-xshunt vr shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74   $ LVT, gm/ID 16.6 at 2.5 uA/um (tables): near weak inversion at IB and over 1 mA when driven
+xshunt vr shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.25 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86   $ LVT in weak inversion, gm/ID 22 at 0.58 uA/um (op at tt): Vdsat 44 to 65 mV under vr, which sits at 79 to 92 mV, and over 1 mA when driven
 
 * VR REGULATOR
 * sets the follower's gate so that vr equals the tap
@@ -69,8 +69,9 @@ xregulator_p regulator_mirror tap regulator_tail vdd sky130_fd_pr__pfet_01v8 w=1
 xregulator_n follower_gate sense regulator_tail vdd sky130_fd_pr__pfet_01v8 w=150 l=4 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
 xregulator_load_p regulator_mirror regulator_mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 10 at 0.5 uA/um (op at tt), under the pair's, so each load adds 0.19 mV sigma
 xregulator_load_n follower_gate regulator_mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* the large pair's common source puts a second pole near 4 MHz, so the crossover sits near 1.4 MHz
-xregulator_compensation follower_gate vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60   $ 7 pF, dominant pole of the regulator loop
+* the large pair's common source puts a second pole near 4 MHz, so the crossover sits near 1.1 MHz;
+* it is fastest at ff_cold (1.9 MHz), where 7 pF left 63 deg
+xregulator_compensation follower_gate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.5 pF, dominant pole of the regulator loop
 
 * START-UP
 * pulls vg up while vg is below a threshold; off once MA conducts
@@ -81,6 +82,8 @@ xstart_pull vdd startup vg vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0
 * CONVERGENCE
 * Newton from zero often misses the lock through the nested vr loops, and the transient fallback
 * settles a few percent off. These starting guesses are the tt operating point; they are released after the first iteration.
+* follower_drain and shunt_gate keep 0.65 V, 0.11 V above their tt values: started at 0.54 V, Newton stopped
+* with IB 0.09% off the transient's settled value
 .nodeset v(vg)=0.78 v(nbias)=0.78 v(zero)=0.78 v(da)=0.57 v(db)=0.57 v(mirror_a)=1.38 v(mirror_b)=1.38 v(ncas)=1.09 v(pbias)=0.67
 .nodeset v(pcascode)=0.74 v(reference)=0.8 v(vr)=0.086 v(sense)=0.086 v(tap)=0.085 v(follower_gate)=0.57 v(follower_drain)=0.65
 .nodeset v(shunt_gate)=0.65 v(regulator_mirror)=0.72 v(regulator_tail)=1.26 v(startup)=0.03

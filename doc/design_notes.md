@@ -26,6 +26,15 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Phase margin 58 deg at ff_hot.** The OTA's tail was cut to 5 uA and the nulling resistor set to 3 kohm (76 deg now).
 - **Start-up pull weaker than the OTA's sink,** so lock came late, at 12.5 us. The pull device is now 1/1.
 - **Loop bench hid a ring.** Taking the phase at the first unity-gain crossing only missed a high-frequency crossing. The bench now takes the least margin over every crossing and prints the gain margin too.
+- **vr shunt in triode at every corner** (the design review, LR-7). Once the loop bench printed Vds - Vdsat for the vr stage, the 28/0.35 shunt read -34.8, -19.4, -44.6, -48.4 and -21.5 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold: it carries MB's current and the follower's 10 uA, 105 to 170 uA, at 3.8 to 6.1 uA/um, while its drain is vr, at 79 to 92 mV. The hot corners were worse than ss_cold, since Vdsat grows with temperature. The shunt is now 224/0.25, in weak inversion (0.58 uA/um and gm/ID 22 at tt), and reads +30.5, +35.0, +26.0, +26.5 and +36.0 mV. In weak inversion the kit's Vdsat stops near 2Ut (44 mV at -40 C, 65 mV at 85 C), so a wider shunt buys little more: at ff_hot 112/0.35 left +7.7 mV and 448/0.35 only +30.4 mV (scratch reruns of the loop deck with the shunt edited). The higher gm moved the follower loop's crossover from 44 to 51 MHz at tt and its margin from 82 to 78 deg. MA, MB, the mirror and its cascodes keep at least 138, 119, 116 and 399 mV, and new rows hold these five at zero or more.
+- **vr loop at 62.8 deg at ff_cold** (LR-5). The regulator loop is fastest there (crossover 2.4 MHz against 1.4 MHz at tt), close to the second pole near 4 MHz. The compensation went from 7 to 9.5 pF (60 to 70 um square, 1300 um2 more): 68.2 deg at ff_cold, and 72.2 to 78.6 deg elsewhere. A resistor of 2 to 6 kohm in series with the 7 pF lifted the regulator to 73 to 88 deg but let the follower's gate move at the follower loop's crossover, which fell to 67 to 47 deg with 14 to 7 dB of gain margin left on the regulator; we rejected it. A regulator pair of half the area, or loads of a quarter, gave 71 and 68 deg, but they carry vr's offset.
+- **The .op landed 0.09% off in IB at tt** when the starting guesses of follower_drain and shunt_gate followed the wider shunt down to their new 0.54 V: Newton stopped there with IB at 119.22 against 119.11 uA and vr at 85.850 against 85.882 mV, and the startup bench read 0.196% instead of 0.0005% for the late case, an error of the .op, not of the start-up. From 0.50 and from 0.58 to 0.70 V it lands within 1e-5 of the transient's settled value (scratch .op of the loop deck). The guesses stay at 0.65 V.
+- Figures (lsq_core extracted, bias schematic): `signoff sim signoff/leesquare.toml loop startup --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 2`; fs after the change, 252.1 mV at tt and 232.5 mV at ss_cold (232.6 before), `signoff sim signoff/leesquare.toml fs --corner tt,ss_cold --samples 0 -j 2`; supply current 3.376 mA at tt and SNR 56.4 and 54.0 dB at tt and ss_hot, unchanged, `signoff sim signoff/leesquare.toml idd snr --corner tt,ss_hot --samples 0 -j 2`.
+
+## Start-up order
+
+- **The startup bench held vref up before the supply** (LR-6), which hid the order of a reference on the same supply. vref now follows vdd up to its 1.2 V clamp behind 100 ohm. A second transient in the same deck holds the reference at zero to 14 us and brings it up by 15 us, 5 us after the supply, and bias_settle_late takes its error at 17 us the way bias_settle takes it at 12 us, with the same 40 us and dead-PTAT checks. bias_settle reads 0.075 to 0.47% (ss_cold; 0.39% there before, with vref up first and the narrow shunt) and bias_settle_late 0.0005 to 0.013% (ss_hot), from the loop and startup run above. With a late reference the bias runs at the PTAT share of vr alone (23 uA in the sink at tt) until 14 us and is back within 0.1% of its .op by 15.5 us (scratch rerun of the deck at tt). The deck takes 8.3 s at ss_cold for both transients, against 7.2 s for the one before.
+- The planted PTAT start-up fault still applies and fails both rows at 250% at ss_cold (the patch on a copy of the tree, `signoff sim signoff/leesquare.toml startup --corner ss_cold --samples 0`).
 
 ## Whole circuit
 
