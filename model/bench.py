@@ -16,12 +16,14 @@ from scripts.contributors import resistor_sigma, threshold_sigma  # noqa: E402
 # SETTINGS
 TONE_FREQUENCY = 3.5e9
 TONE_AMPLITUDE = 0.125   # peak at the pins, as the flat bench
-SPLIT_CURRENT = 10e-6    # about +-0.4 V of gate split through the 2 x 20 kohm feeds
-SPLIT_POINTS = 161
+WINDOW_TIME = 2e-9       # the fs staircase's window: the last 7 carrier periods of each level
+TIME_STEP = 5e-12
 LINEAR_CURRENT = 0.5e-6  # +-20 mV, where b u^2 cancels in the difference
 THRESHOLD_STEP = 1e-3
 RESISTOR_STEP = 0.01
 FIT_PASSES = 4
+FIT_START = 0.25  # first fit range of drive, about the design's full scale
+FIT_SPAN = 1.2    # later ranges reach 1.2 of the fit's own full scale, the top of the model's power sweep
 OUTPUT_FIT_LIMIT = 1.5e9  # the two-pole fit covers the envelope band and a little more
 NOISE_BANDWIDTH = 500e6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -146,9 +148,12 @@ def step_lines(label, alters):
         lines.append(f"alter {parameter} = $new_{name}_value")
     for point, current in (("rest", 0), ("plus", LINEAR_CURRENT), ("minus", -LINEAR_CURRENT)):
         lines += [f"alter isplit = {current}", "op",
-                  f"let {point}_{label} = v(outp) - v(outn)", f"print {point}_{label}"]
+                  f"let {point}_{label} = v(outp) - v(outn)", f"print {point}_{label}",
+                  f"let {point}_replica_{label} = v(outp)", f"print {point}_replica_{label}"]
         if current:
-            lines += [f"let {point}_split_{label} = v(xdut.gp) - v(xdut.gn)", f"print {point}_split_{label}"]
+            lines += [f"let {point}_split_{label} = v(xdut.gp) - v(xdut.gn)", f"print {point}_split_{label}",
+                      f"let {point}_drive_{label} = (v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2))",
+                      f"print {point}_drive_{label}"]
     lines.append("alter isplit = 0")
     for index, (parameter, _, _) in enumerate(alters):
         lines.append(f"alter {parameter} = $base_{label}_{index}_value")
@@ -156,22 +161,9 @@ def step_lines(label, alters):
 
 
 def blocks_deck(header, netlist, groups, starts):
-    lines = [front(header, netlist, "model blocks: static transfer, input network, output, offset steps, reference tone", starts),
+    lines = [front(header, netlist, "model blocks: input network, output, offset steps, reference tone", starts),
              ".control", "op",
              "let rest = v(outp) - v(outn)", "set rest_value = $&rest", "print rest",
-             "",
-             "* STATIC TRANSFER",
-             "* One op a point: a dc sweep can leave the live state (see nodesets).",
-             ]
-    for index, current in enumerate(np.linspace(-SPLIT_CURRENT, SPLIT_CURRENT, SPLIT_POINTS)):
-        lines += [f"alter isplit = {current:.6g}", "op",
-                  f"let static_{index}_current = {current:.6g}",
-                  f"let static_{index}_split = v(xdut.gp) - v(xdut.gn)",
-                  f"let static_{index}_drive = (v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2))",
-                  f"let static_{index}_output = v(outp) - v(outn)",
-                  f"let static_{index}_replica = v(outp)",
-                  f"print static_{index}_current static_{index}_split static_{index}_drive static_{index}_output static_{index}_replica"]
-    lines += ["alter isplit = 0",
              "",
              "* INPUT NETWORK",
              "* Open-circuit source of 1 V; pins are inp - inn, drive is the units' gate-source difference.",
@@ -218,6 +210,8 @@ def blocks_deck(header, netlist, groups, starts):
         "* over the whole periods of the last 2 ns, as the flat bench does.",
         f"ac lin 1 {TONE_FREQUENCY} {TONE_FREQUENCY}",
         f"let source_amp = {TONE_AMPLITUDE}/mag(v(inp) - v(inn))",
+        "let drive_per_gates = mag(((v(xdut.gp) - v(xdut.xcore.source1)) - (v(xdut.gn) - v(xdut.xcore.source2)))/(v(xdut.gp) - v(xdut.gn)))",
+        "print drive_per_gates",
         "set source_value = $&source_amp",
         f"alterparam tone_freq = {TONE_FREQUENCY}",
         "alterparam tone_amp = $source_value",
@@ -230,6 +224,32 @@ def blocks_deck(header, netlist, groups, starts):
         "print tone_change",
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def staircase_deck(header, netlist, starts):
+    return "\n".join([
+        "model staircase: the fs bench's 3.5 GHz staircase through the whole circuit, read at the pins and the gates",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/frontend.inc",
+        f".include {ROOT}/benches/fullscale.inc",
+        ".save v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(outp) v(outn)",
+        *starts,
+        ".control",
+        "if $fullscale_value gt 0",
+        "  let transistors_fs_mv = $fullscale_value*1000",
+        "  print transistors_fs_mv",
+        "else",
+        "  echo \"staircase: output never fell 10% below the square law up to the last level\"",
+        "end",
+        "echo \"level_seconds = $level_seconds\"",
+        "setplot tran1",
+        "linearize v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(outp) v(outn)",
+        "let pins = v(inp) - v(inn)",
+        "let gates = v(xdut.gp) - v(xdut.gn)",
+        "let output = v(outp) - v(outn)",
+        "wrdata staircase.txt pins gates output",
+        ".endc", ".end", ""])
 
 
 def noise_deck(header, netlist, current, starts):
@@ -284,16 +304,40 @@ def table(path, columns):
 
 
 # FITS
-def fit_static(split, output, limit):
-    # a + linear u + b u^2 + c u^4 over |u| <= limit, the limit moved to the fit's own full scale
+def staircase_levels(path, level_time, pin_levels):
+    # Pin and gate-split amplitudes and output DC change of each level over the fs staircase's
+    # windows; the pins must agree with the staircase's own levels, which checks the windows.
+    time, (pins, gates, output) = table(path, 3)
+    if len(time) < 2 or not np.allclose(np.diff(time), TIME_STEP, rtol=1e-3, atol=0):
+        raise ValueError(f"{path}: not on a {TIME_STEP:g} s grid")
+    levels = len(pin_levels)
+    if time[-1] < levels*level_time - 1.5*TIME_STEP:
+        raise ValueError(f"{path}: ends at {time[-1]:.4g} s, before the end of level {levels}")
+    amplitude = {"pins": np.zeros(levels), "gates": np.zeros(levels)}
+    change = np.zeros(levels)
+    for level in range(levels):
+        end = (level + 1)*level_time
+        window = (time >= end - WINDOW_TIME - TIME_STEP/2) & (time < end - TIME_STEP/2)
+        for name, trace in (("pins", pins), ("gates", gates)):
+            wave = trace[window] - np.mean(trace[window])
+            amplitude[name][level] = math.sqrt(2*np.mean(wave**2))
+        change[level] = np.mean(output[window])
+    if not np.allclose(amplitude["pins"], pin_levels, rtol=1e-4, atol=1e-6):
+        raise ValueError(f"{path}: pin amplitudes differ from the staircase's own levels, so the windows are not its")
+    return amplitude["gates"][1:], change[1:] - change[0]
+
+
+def fit_tone(drive, change, limit):
+    # change = b u^2/2 + 3c u^4/8 for a tone u = drive sin(wt), by least squares on change/u^2 over
+    # drive <= limit, the limit moved to FIT_SPAN of the fit's own full scale
     for _ in range(FIT_PASSES):
-        used = np.abs(split) <= limit
-        if np.count_nonzero(used) < 8:
-            raise ValueError(f"only {np.count_nonzero(used)} points of the static transfer under {limit:.3g} V")
-        terms = np.column_stack([np.ones(np.count_nonzero(used)), split[used], split[used]**2, split[used]**4])
-        a, linear, b, c = np.linalg.lstsq(terms, output[used], rcond=None)[0]
-        limit = model.full_scale_drive(b, c, "static transfer")
-    return {"a": float(a), "linear": float(linear), "b": float(b), "c": float(c), "limit": float(limit)}
+        used = drive <= limit
+        if np.count_nonzero(used) < 4:
+            raise ValueError(f"only {np.count_nonzero(used)} staircase levels under {limit:.3g} V of drive")
+        terms = np.column_stack([np.full(np.count_nonzero(used), 0.5), 3*drive[used]**2/8])
+        b, c = np.linalg.lstsq(terms, change[used]/drive[used]**2, rcond=None)[0]
+        limit = FIT_SPAN*model.full_scale_drive(b, c, "tone staircase")
+    return {"b": float(b), "c": float(c), "limit": float(np.max(drive[used]))}
 
 
 def fit_two_pole(frequency, response):
@@ -345,20 +389,35 @@ def main():
     # BLOCK SIMULATIONS
     run(folder, "start", start_deck(header, netlist))
     starts = nodesets(os.path.join(folder, "nodes.txt"))
-    log = run(folder, "blocks", blocks_deck(header, netlist, groups, starts))
-    body = printed(log, "@r.xdut.xsignal.xload.rbody[resistance]")
-    head = printed(log, "@r.xdut.xsignal.xload.rhead[resistance]")
+    blocks = run(folder, "blocks", blocks_deck(header, netlist, groups, starts))
+    body = printed(blocks, "@r.xdut.xsignal.xload.rbody[resistance]")
+    head = printed(blocks, "@r.xdut.xsignal.xload.rhead[resistance]")
     sigmas = [resistor_sigma(*sigma, body, head) if isinstance(sigma, tuple) else sigma for sigma in sigmas]
+    replica = [float(value) for value in re.findall(r"^\w+_replica_\w+ = (\S+)$", blocks, flags=re.M)]
+    if len(replica) != 3*(len(groups) + 1) or np.ptp(replica) > 0.01:
+        raise ValueError(f"the replica output moved by {1e3*np.ptp(replica):.3g} mV over the offset steps, so an op left the live state")
 
-    current, split, drive, output, replica = (np.array([printed(log, f"static_{index}_{name}") for index in range(SPLIT_POINTS)])
-                                              for name in ("current", "split", "drive", "output", "replica"))
-    if np.ptp(replica) > 0.01:
-        raise ValueError(f"the replica output moved by {1e3*np.ptp(replica):.3g} mV over the static transfer, so an op left the live state")
-    static = fit_static(split, output, 0.25)
-    middle = int(np.argmin(np.abs(current)))
-    drive_per_split = (drive[middle + 1] - drive[middle - 1])/(split[middle + 1] - split[middle - 1])
-    split_per_current = (split[middle + 1] - split[middle - 1])/(current[middle + 1] - current[middle - 1])
+    # OFFSET AND LINEAR TERMS
+    split_step = printed(blocks, "plus_split_nominal") - printed(blocks, "minus_split_nominal")
+    drive_per_split = (printed(blocks, "plus_drive_nominal") - printed(blocks, "minus_drive_nominal"))/split_step
+    split_per_current = split_step/(2*LINEAR_CURRENT)
+    rest = printed(blocks, "rest_nominal")
+    linear = (printed(blocks, "plus_nominal") - printed(blocks, "minus_nominal"))/split_step
 
+    # SQUARE AND QUARTIC TERMS
+    # Read at the gates in the fs staircase, not injected there: a tone current into the gate nets
+    # leaves a DC split at every level edge that falls off its peak (about the step over wC, held for
+    # the 130 ns of the 20 kohm feeds). The gate split becomes the drive u as in the input network's
+    # table, the units' gate-source difference at 3.5 GHz over that of a DC split.
+    staircase = run(folder, "staircase", staircase_deck(header, netlist, starts))
+    pin_levels, _ = table(os.path.join(folder, "fullscale_levels.txt"), 1)
+    gate_amplitude, change = staircase_levels(os.path.join(folder, "staircase.txt"), printed(staircase, "level_seconds"), pin_levels)
+    tone = fit_tone(gate_amplitude*printed(blocks, "drive_per_gates")/drive_per_split, change, FIT_START)
+    static = {"a": rest, "linear": linear, **tone}
+    transistors = {"frequency": TONE_FREQUENCY, "amplitude": TONE_AMPLITUDE, "change": printed(blocks, "tone_change"),
+                   "full_scale": printed(staircase, "transistors_fs_mv")/1e3}
+
+    # INPUT NETWORK
     frequency, columns = [], [[], [], [], []]
     for name in ("input_wide.txt", "input_band.txt"):
         scale, values = table(os.path.join(folder, name), 4)
@@ -373,21 +432,20 @@ def main():
     pins = pins_real + 1j*pins_imag
     drive_pins = (drive_real + 1j*drive_imag)/pins/drive_per_split
 
+    # OUTPUT
     scale, (response_real, response_imag) = table(os.path.join(folder, "output.txt"), 2)
     output_fit = fit_two_pole(scale, response_real + 1j*response_imag)
 
+    # MISMATCH
     mismatch = []
-    nominal_plus, nominal_minus = printed(log, "plus_nominal"), printed(log, "minus_nominal")
-    nominal_linear = (nominal_plus - nominal_minus)/(printed(log, "plus_split_nominal") - printed(log, "minus_split_nominal"))
-    nominal_rest = printed(log, "rest_nominal")
     for index, ((name, kind, _), sigma) in enumerate(zip(groups, sigmas)):
         label = f"group{index}"
         step = THRESHOLD_STEP if kind == "transistor" else RESISTOR_STEP
-        linear = (printed(log, f"plus_{label}") - printed(log, f"minus_{label}"))/(
-            printed(log, f"plus_split_{label}") - printed(log, f"minus_split_{label}"))
+        group_linear = (printed(blocks, f"plus_{label}") - printed(blocks, f"minus_{label}"))/(
+            printed(blocks, f"plus_split_{label}") - printed(blocks, f"minus_split_{label}"))
         mismatch.append({"name": name, "sigma": float(sigma),
-                         "offset": (printed(log, f"rest_{label}") - nominal_rest)/step,
-                         "linear": (linear - nominal_linear)/step})
+                         "offset": (printed(blocks, f"rest_{label}") - rest)/step,
+                         "linear": (group_linear - linear)/step})
 
     parameters = {
         "corner": corner,
@@ -398,7 +456,7 @@ def main():
         "output": {"frequency": output_fit["frequency"], "q": output_fit["q"]},
         "noise": {"bandwidth": NOISE_BANDWIDTH, "zero_input": 0.0, "full_scale": 0.0},
         "mismatch": mismatch,
-        "transistors": {"frequency": TONE_FREQUENCY, "amplitude": TONE_AMPLITUDE, "change": printed(log, "tone_change")},
+        "transistors": transistors,
     }
 
     # NOISE AT ZERO INPUT AND FULL SCALE
@@ -407,24 +465,26 @@ def main():
     with open(path, "w") as file:
         json.dump(parameters, file, indent=1)
     full_scale = model.full_scale(model.load_parameters(path), TONE_FREQUENCY)
-    log = run(folder, "noise", noise_deck(header, netlist, full_scale/split_per_current, starts))
-    parameters["noise"]["zero_input"] = printed(log, "noise_zero")
-    parameters["noise"]["full_scale"] = printed(log, "noise_full")
+    noise = run(folder, "noise", noise_deck(header, netlist, full_scale/split_per_current, starts))
+    parameters["noise"]["zero_input"] = printed(noise, "noise_zero")
+    parameters["noise"]["full_scale"] = printed(noise, "noise_full")
     with open(path, "w") as file:
         json.dump(parameters, file, indent=1)
     parameters = model.load_parameters(path)
 
     # FIGURES
     conversion_model = model.conversion(parameters, TONE_AMPLITUDE, TONE_FREQUENCY)
-    conversion_transistors = parameters["transistors"]["change"]/TONE_AMPLITUDE**2
+    conversion_transistors = transistors["change"]/TONE_AMPLITUDE**2
     print(f"k_model = {conversion_model:.6g}")
     print(f"k_transistors = {conversion_transistors:.6g}")
     print(f"gain_err_pct = {model.gain_error_pct(parameters):.6g}")
     print(f"spur_dbc = {model.two_tone(parameters)['spur_dbc']:.6g}")
-    print(f"fs_mv = {1e3*full_scale:.6g}")
+    print(f"fs_model_mv = {1e3*full_scale:.6g}")
+    print(f"fs_transistors_mv = {1e3*transistors['full_scale']:.6g}")
+    print(f"fs_err_pct = {model.full_scale_error_pct(parameters):.6g}")
     print(f"snr_db = {model.snr_db(parameters):.6g}")
-    print(f"b_static = {static['b']:.6g}")
-    print(f"c_static = {static['c']:.6g}")
+    print(f"b_tone = {static['b']:.6g}")
+    print(f"c_tone = {static['c']:.6g}")
     print(f"output_pole_mhz = {output_fit['frequency']/1e6:.6g}")
     print(f"output_q = {output_fit['q']:.6g}")
     print(f"output_fit_error_pct = {100*output_fit['fit_error']:.6g}")

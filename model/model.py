@@ -16,12 +16,12 @@ KEYS = {
     "source": ("frequency", "real", "imag"),
     "output": ("frequency", "q"),
     "noise": ("bandwidth", "zero_input", "full_scale"),
-    "transistors": ("frequency", "amplitude", "change"),
+    "transistors": ("frequency", "amplitude", "change", "full_scale"),
 }
 MISMATCH_KEYS = ("name", "sigma", "offset", "linear")
 TABLES = ("drive", "source")
 POSITIVE = {("static", "limit"), ("output", "frequency"), ("output", "q"), ("noise", "bandwidth"),
-            ("transistors", "frequency"), ("transistors", "amplitude")}
+            ("transistors", "frequency"), ("transistors", "amplitude"), ("transistors", "full_scale")}
 
 
 # PARAMETERS
@@ -173,6 +173,11 @@ def gain_error_pct(p):
         raise ValueError(f"{p['corner']}: the transistors' reference tone gave no change")
     model = conversion(p, reference["amplitude"], reference["frequency"])
     return float(100*abs(model - transistors)/abs(transistors))
+
+
+def full_scale_error_pct(p):
+    # Against the fs bench's full scale of the same circuit and corner
+    return float(100*abs(full_scale(p)/p["transistors"]["full_scale"] - 1))
 
 
 # TWO TONES

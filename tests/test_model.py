@@ -225,8 +225,17 @@ def empty_corner(raw):
     raw["corner"] = ""
 
 
+def no_transistor_full_scale(raw):
+    del raw["transistors"]["full_scale"]
+
+
+def negative_transistor_full_scale(raw):
+    raw["transistors"]["full_scale"] = -0.245
+
+
 @pytest.mark.parametrize("garble", [drop_key, text_value, boolean_value, infinite_value, short_column,
-                                    falling_frequency, unknown_key, mismatch_without_sigma, empty_corner])
+                                    falling_frequency, unknown_key, mismatch_without_sigma, empty_corner,
+                                    no_transistor_full_scale, negative_transistor_full_scale])
 def test_garbled_file_fails(tmp_path, garble):
     raw = raw_case()
     garble(raw)
@@ -272,13 +281,22 @@ def test_offset_without_mismatch_fails():
 def test_gain_error_on_hand_case():
     # K = 4(0.5)^2/2 + 3(-1)(0.5)^4(0.2)^2/8 = 0.4990625 against 0.02/0.2^2 = 0.5
     p = quartic(4.0, -1.0, gain=0.5)
-    p["transistors"] = {"frequency": 3.5e9, "amplitude": 0.2, "change": 0.02}
+    p["transistors"] = {"frequency": 3.5e9, "amplitude": 0.2, "change": 0.02, "full_scale": 0.25}
     assert model.gain_error_pct(p) == pytest.approx(0.1875, rel=1e-9)
+
+
+@pytest.mark.parametrize("transistors, expected", [(0.24, 100*(0.25/0.24 - 1)), (0.26, 100*(1 - 0.25/0.26))])
+def test_full_scale_error_on_hand_case(transistors, expected):
+    # The model's full scale is 0.25 V (test_full_scale_of_known_quartic); the error is absolute
+    p = quartic(3.0, -10.0, gain=0.8)
+    p["transistors"]["full_scale"] = transistors
+    assert model.full_scale_error_pct(p) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(4.1667 if transistors < 0.25 else 3.8462, abs=1e-4)
 
 
 def test_gain_error_needs_a_transistor_change():
     p = quartic(4.0, -1.0, gain=0.5)
-    p["transistors"] = {"frequency": 3.5e9, "amplitude": 0.2, "change": 0.0}
+    p["transistors"] = {"frequency": 3.5e9, "amplitude": 0.2, "change": 0.0, "full_scale": 0.25}
     with pytest.raises(ValueError):
         model.gain_error_pct(p)
 

@@ -11,21 +11,97 @@ from model import bench  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-# STATIC FIT
-def test_static_fit_recovers_quartic():
-    split = np.linspace(-0.4, 0.4, 161)
-    output = 0.01 + 0.002*split + 4.8*split**2 - 13.5*split**4
-    fit = bench.fit_static(split, output, 0.25)
+# TONE STAIRCASE
+LEVEL_TIME = 3.5e-9
+GATES_PER_PIN = 0.95
+
+
+def write_staircase(folder, law, levels, pins_levels=None, time_step=5e-12):
+    # Tones at 3.5 GHz stepped every LEVEL_TIME, through a memoryless law, in wrdata's layout
+    count = round(len(levels)*LEVEL_TIME/time_step)
+    time = np.arange(count)*time_step
+    level = np.minimum((time/LEVEL_TIME + 1e-9).astype(int), len(levels) - 1)
+    carrier = np.sin(2*np.pi*3.5e9*time)
+    gates = np.asarray(levels)[level]*carrier
+    pins = gates/GATES_PER_PIN
+    columns = [time, pins, time, gates, time, law(gates)]
+    np.savetxt(folder/"staircase.txt", np.column_stack(columns))
+    return np.asarray(levels if pins_levels is None else pins_levels)/GATES_PER_PIN
+
+
+def quartic_law(b, c):
+    return lambda u: 0.02 + 0.003*u + b*u**2 + c*u**4
+
+
+LEVELS = [0.0] + [0.025*k for k in range(1, 15)]
+
+
+def test_staircase_of_a_known_law(tmp_path):
+    pin_levels = write_staircase(tmp_path, quartic_law(4.8, -13.5), LEVELS)
+    gates, change = bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, pin_levels)
+    assert gates == pytest.approx(LEVELS[1:], rel=1e-6)
+    expected = 4.8*gates**2/2 + 3*(-13.5)*gates**4/8
+    assert change == pytest.approx(expected, rel=1e-6)
+
+
+def test_staircase_fit_gives_the_law(tmp_path):
+    # 4.8 u^2 - 13.5 u^4 compresses 10% at u = 0.2177; the fit reaches the last level under 1.2 times that
+    pin_levels = write_staircase(tmp_path, quartic_law(4.8, -13.5), LEVELS)
+    gates, change = bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, pin_levels)
+    fit = bench.fit_tone(gates, change, 0.25)
     assert fit["b"] == pytest.approx(4.8, rel=1e-6)
     assert fit["c"] == pytest.approx(-13.5, rel=1e-6)
-    assert fit["linear"] == pytest.approx(0.002, rel=1e-6)
-    assert fit["limit"] == pytest.approx(math.sqrt(0.4*4.8/(3*13.5)), rel=1e-9)
+    assert fit["limit"] == pytest.approx(0.25)
+    assert math.sqrt(0.4*4.8/(3*13.5)) == pytest.approx(0.2177, abs=1e-4)
 
 
-def test_static_fit_refuses_expanding_law():
-    split = np.linspace(-0.4, 0.4, 161)
-    with pytest.raises(ValueError):
-        bench.fit_static(split, 4.8*split**2 + 13.5*split**4, 0.25)
+def test_staircase_fit_of_a_sextic_law_moves_to_its_own_range():
+    # A sixth-order term bends the law; the fit's range follows its own full scale, not the first guess
+    drive = np.array(LEVELS[1:])
+    change = 4.8*drive**2/2 - 3*13.5*drive**4/8 - 5*200*drive**6/16
+    narrow = bench.fit_tone(drive, change, 0.1)
+    wide = bench.fit_tone(drive, change, 0.35)
+    assert narrow == wide
+    assert narrow["c"] < -13.5
+
+
+def test_staircase_with_other_windows_fails(tmp_path):
+    pin_levels = write_staircase(tmp_path, quartic_law(4.8, -13.5), LEVELS)
+    with pytest.raises(ValueError, match="windows"):
+        bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, np.roll(pin_levels, 1))
+    with pytest.raises(ValueError, match="windows"):
+        bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, 2*pin_levels)
+
+
+def test_missing_or_garbled_staircase_fails(tmp_path):
+    pin_levels = write_staircase(tmp_path, quartic_law(4.8, -13.5), LEVELS)
+    with pytest.raises(OSError):
+        bench.staircase_levels(str(tmp_path/"absent.txt"), LEVEL_TIME, pin_levels)
+    with pytest.raises(ValueError, match="before the end"):
+        bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, np.append(pin_levels, 0.5))
+    data = np.loadtxt(tmp_path/"staircase.txt")
+    np.savetxt(tmp_path/"short.txt", data[:, :4])
+    with pytest.raises(ValueError, match="3 vectors"):
+        bench.staircase_levels(str(tmp_path/"short.txt"), LEVEL_TIME, pin_levels)
+    data[100, 5] = np.nan
+    np.savetxt(tmp_path/"nan.txt", data)
+    with pytest.raises(ValueError, match="finite"):
+        bench.staircase_levels(str(tmp_path/"nan.txt"), LEVEL_TIME, pin_levels)
+    write_staircase(tmp_path, quartic_law(4.8, -13.5), LEVELS, time_step=10e-12)
+    with pytest.raises(ValueError, match="grid"):
+        bench.staircase_levels(str(tmp_path/"staircase.txt"), LEVEL_TIME, pin_levels)
+
+
+def test_staircase_fit_refuses_expanding_law():
+    drive = np.array(LEVELS[1:])
+    with pytest.raises(ValueError, match="no compression"):
+        bench.fit_tone(drive, 4.8*drive**2/2 + 3*13.5*drive**4/8, 0.25)
+
+
+def test_staircase_fit_needs_four_levels():
+    drive = np.array(LEVELS[1:])
+    with pytest.raises(ValueError, match="levels"):
+        bench.fit_tone(drive, 4.8*drive**2/2 - 3*13.5*drive**4/8, 0.09)
 
 
 # OUTPUT FIT

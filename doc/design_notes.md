@@ -83,5 +83,9 @@ Each entry is a design failure met while building leesquare, with its cause and 
 
 - **A model of the static law alone read 33% high.** Against a DC gate split, the law gives K = b/2 = 2.38 V/V² at tt, while the transistors convert 1.79 V/V² per volt at the input pins at 3.5 GHz. The coupling divider costs (0.95)², and the shifters' tracking falls from 0.89 at DC to 0.83 at 3.5 GHz, since source1 and source2 carry the cascodes' capacitance. The model now drives its law through T(f), the units' gate-source difference per volt at the pins over that of a DC split, from one .ac. The error left is 3.3 to 5.4% over the corners (`make model-sweeps`), about 3% of which is the squarer's own quasi-static error at 3.5 GHz.
 - **The gate-split dc sweep hung at ss_cold.** Each point failed Newton from the point before and fell back to source stepping (2 to 3 s an op), and the sweep landed on the circuit's dead state (outn at 3 mV over the whole sweep). The bench now takes one op at the start, sets every node to it by .nodeset, and steps the split one op a point; it fails if the replica's output moves by more than 10 mV over the sweep, which would show an op off the live state. ss_cold now runs in about 25 s.
-- **Full scale of the model moved 3% with the split's step** (237 against 243 mV at tt for 10 and 5 mV steps), since the fit's range iterates to its own full scale and takes in whole points. The split now steps by 5 mV.
+- **Full scale of the model moved 3% with the split's step** (237 against 243 mV at tt for 10 and 5 mV steps), since the fit's range iterates to its own full scale and takes in whole points. The split stepped by 5 mV until the tone fit below replaced the sweep.
 - **The model's SNR first read 8 dB under the snr row's,** because it divided the RF full-scale output (0.9·K·FS², about 96 mV) by the noise, while the row holds the gates apart by the full-scale amplitude at DC (249 mV at tt). The model now takes the row's definition.
+- **The model's full scale read up to 8.7% low** (the design review, LR-10): 237.4 against the fs bench's 252.0 mV at tt, 214.0 against 232.5 at ss_cold, with gain errors of 4.3 and 3.3% (`signoff sim signoff/leesquare.toml model --corner tt --samples 0` and the same at ss_cold, on the bench before this change; extracted core). b and c came from a DC gate split, and the 3.5 GHz tone lies above the unit's 2.8 GHz fT. The bench now reads the gate split in the fs bench's own staircase (benches/fullscale.inc through the whole circuit), turns each level's gate amplitude into drive u by the units' gate-source difference per gate volt at 3.5 GHz over that of a DC split, and fits the output's DC change to b·u²/2 + 3c·u⁴/8 (the design review, AR-5). The offset and linear terms still come from the ±20 mV DC split. The same run gives the transistors' full scale, which the model_fullscale row holds the model's to within 5%. At tt, ss_cold, ss_hot, ff_hot and ff_cold the full-scale error is now 0.82, 1.51, 0.46, 0.21 and 1.38%, and the gain error 0.01, 0.05, 0.36, 0.21 and 0.08% (`make model-sweeps`, extracted core; Model sweeps). Without the 161-point DC sweep the bench takes 32 s at tt against 39 s before.
+- **A staircase injected as current at the gates read 4.8% low.** In a first version the bench drove the gate nets with a 3.5 GHz current staircase of its own: at ss_cold the model's full scale came to 221.4 against 232.5 mV, and conversion was jagged over the first levels (3.44, 3.46, 3.39 V/V² per drive volt squared, against 3.41, 3.40, 3.38 from the pins). A tone current that starts off its peak at a level edge leaves a DC split of about the step over ωC, which the 20 kΩ feeds hold for about 130 ns, well past the level. Seen from the gates, the pins' 50 Ω source behind its coupler is the same impedance, so we read the gates of the pins-driven staircase instead (`signoff sim signoff/leesquare.toml model --corner ss_cold --samples 0`, scratch bench, extracted core).
+- **The fit's range sets the quartic's full scale,** since the law bends beyond u⁴ near full scale. Refitting the ss_cold staircase over levels up to 0.8, 1.0, 1.1, 1.2 and 1.5 of the fit's own full scale gives 243.3, 236.2, 231.6, 229.0 and 228.7 mV against 232.5. The fit reaches 1.2 of its full scale, the top of the model's power sweep, so that the sweep is fitted over almost all its range (fit reach 111 to 120%) and the error stays near 1.5% at worst.
+- **The narrow-shifter fault no longer shows as a gain error.** Fitted at 3.5 GHz, the model follows the faulty core: at ss_hot it holds gain within 0.79% and full scale within 0.81% (430.6 against 427.1 mV), at ss_cold gain within 0.56% but full scale 15.3% low. At tt, ff_hot and ff_cold the faulty law expands over the first fit range (c = +0.21, +0.74, +0.20), so the model finds no full scale and the bench stops; model_gain fails there because it cannot be measured. The fault's full scale (427 and 431 mV at ss_hot and tt, 315 mV at ss_cold) lies outside fs_range (`signoff sim signoff/leesquare.toml model --corner tt,ss_hot --samples 0` and `--corner ss_cold,ff_hot,ff_cold` with tests/faults/narrow_shifter.patch applied, extracted core).
