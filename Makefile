@@ -66,9 +66,10 @@ nqs: build/requirements.done
 # Outside CI: two-tone power, conversion over the band and a 1000-sample offset histogram on the
 # model at each corner, from the model bench's parameters; recorded in doc/model_sweeps.md.
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+MODEL_JOBS ?= 3
 model-sweeps: build/requirements.done layout
 	rm -rf build/model/runs
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs | tail -n 1
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(MODEL_JOBS) --out build/model/runs | tail -n 1
 	python3 model/sweeps.py sweeps --runs build/model/runs
 
 # MODEL SPEED
@@ -97,8 +98,8 @@ contributors: build/requirements.done
 	python3 scripts/contributors.py tables build/contributors/steps build/contributors/samples doc/offset_contributors.md doc/fullscale_contributors.md
 
 # DATASHEET
-# Outside CI: every bench and the model at the five corners, the offset samples and full scale over
-# temperature, then doc/datasheet.md and its plots from those runs (scripts/datasheet.py).
+# Outside CI: every bench, the model and the output interface at the five corners, the offset samples
+# and full scale over temperature, then doc/datasheet.md and its plots from those runs (scripts/datasheet.py).
 DATASHEET_RUNS := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 DATASHEET_JOBS ?= 3
@@ -106,10 +107,12 @@ datasheet: build/requirements.done layout tables
 	rm -rf $(DATASHEET_RUNS)
 	signoff sim $(CONFIG) fs flat envelope twotone snr idd startup loop swing --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/corners | tail -n 1
 	signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model | tail -n 1
+	signoff sim sweeps/interface.toml interface --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/interface | tail -n 1
 	signoff sim $(CONFIG) offset -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/samples | tail -n 1
 	signoff sim $(CONFIG) fs --corner tt,ss_hot,ff_hot --samples 0 --at temp=$(TEMPERATURES) -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/temperature | tail -n 1
 	python3 scripts/datasheet.py --corners $(DATASHEET_RUNS)/corners --model $(DATASHEET_RUNS)/model --samples $(DATASHEET_RUNS)/samples \
-	  --temperature $(DATASHEET_RUNS)/temperature --sizing build/sizing --gds build/gds/lsq_core.gds --out doc
+	  --temperature $(DATASHEET_RUNS)/temperature --interface $(DATASHEET_RUNS)/interface --sizing build/sizing \
+	  --gds build/gds/lsq_core.gds --out doc
 
 # TESTS AND SIGN-OFF
 # The whole circuit with the extracted core, then the core alone with its DRC, LVS and layout fault

@@ -18,6 +18,11 @@ CONFIG = "signoff/leesquare.toml"
 LIMITS = "signoff/leesquare.limits.toml"
 CORNER_BENCHES = ["fs", "flat", "envelope", "twotone", "snr", "idd", "startup", "loop", "swing"]
 MODEL_BENCH = "model"
+INTERFACE_BENCH = "interface"
+INTERFACE_FIGURES = ("common_mode_mv", "common_mode_half_mv", "rout_p_ohm", "rout_n_ohm", "envelope_path_mhz",
+                     "load_max_ff", "psr_1mhz_zero_db", "psr_100mhz_zero_db", "psr_1mhz_half_db",
+                     "psr_100mhz_half_db", "half_change_mv", "half_target_mv", "half_split_mv", "vref_ua")
+HALF_SCALE_TOLERANCE = 0.01
 TEMPERATURE_CORNERS = ["tt", "ss_hot", "ff_hot"]
 UNIT_DEVICE = ("nfet_01v8", "0.63")
 EXTRACTED_MARK = "* lsq_core, extracted by Magic"
@@ -168,7 +173,7 @@ def spectrum(path, window=20e-9):
     stop = time[-1] + step
     select = time >= stop - window - step/2
     points = np.count_nonzero(select)
-    if abs(points*step - window) > step/2 or not np.allclose(np.diff(time[select]), step, rtol=1e-3):
+    if abs(points*step - window) > step/2 or not np.allclose(np.diff(time[select]), step, rtol=1e-3, atol=0):
         raise ValueError(f"{path}: the last {window*1e9:g} ns are not on a uniform grid")
     transform = np.fft.rfft(value[select])/points
     amplitude = 2*np.abs(transform)
@@ -279,6 +284,16 @@ def temperature_sweep(run):
     return sweep
 
 
+def interface_figures(run, corner):
+    # The half-scale split must have landed on its target output change
+    figures = {name: figure(run, INTERFACE_BENCH, corner, name) for name in INTERFACE_FIGURES}
+    if abs(figures["half_change_mv"]/figures["half_target_mv"] - 1) > HALF_SCALE_TOLERANCE:
+        raise ValueError(f"{run}: interface at {corner} held the output at {figures['half_change_mv']:g} mV against a "
+                         f"half-scale target of {figures['half_target_mv']:g} mV")
+    figures["rout_ohm"] = max(figures["rout_p_ohm"], figures["rout_n_ohm"])
+    return figures
+
+
 # CONFIGURATION
 def load_toml(root, path):
     with open(os.path.join(root, path), "rb") as file:
@@ -345,6 +360,9 @@ def per_corner(corners, read):
 def collect(arguments, root):
     config = configuration(root)
     corners = config["corners"]
+    uncoloured = [corner for corner in corners if corner not in COLOURS]
+    if uncoloured:
+        raise ValueError(f"no plot colour for {', '.join(uncoloured)}")
     runs = arguments.corners
     values = read_values(runs)
     sources = {bench: bench_source(runs, bench, corners) for bench in CORNER_BENCHES}
@@ -391,11 +409,18 @@ def collect(arguments, root):
         "source": f"model, fitted to block runs on the {bench_source(arguments.model, MODEL_BENCH, corners)}",
         "gain_err_pct": per_corner(corners, lambda corner: row_value(model_values, "model_gain", corner)),
         "spur_dbc": per_corner(corners, lambda corner: row_value(model_values, "model_spur", corner)),
+        "fs_err_pct": per_corner(corners, lambda corner: row_value(model_values, "model_fullscale", corner)),
         "parameters": per_corner(corners, lambda corner: os.path.join(
             run_folder(arguments.model, MODEL_BENCH, corner), "parameters.json"))}
     for path in data["model"]["parameters"].values():
         if not os.path.isfile(path):
             raise ValueError(f"{path}: the model bench left no parameters")
+
+    # INTERFACE
+    interface = per_corner(corners, lambda corner: interface_figures(arguments.interface, corner))
+    data["interface"] = {name: {corner: interface[corner][name] for corner in corners}
+                         for name in INTERFACE_FIGURES + ("rout_ohm",)}
+    data["interface_source"] = bench_source(arguments.interface, INTERFACE_BENCH, corners)
 
     # MISMATCH
     sample_values = read_values(arguments.samples)
@@ -468,6 +493,19 @@ def characteristics(data):
     add("SNR, 500 MHz bandwidth, full-scale DC input, from .noise", data["snr_db"], "dB", limit_text(rows["snr"]), bench("snr"))
     add("Output noise, 10 kHz to 500 MHz, at full scale", data["noise_uv"], "µV rms", "none", bench("snr"))
 
+    interface = data["interface"]
+    interface_source = f"{INTERFACE_BENCH} bench, interface run, {data['interface_source']}"
+    add("Output common mode, zero input", interface["common_mode_mv"], "mV", "none", interface_source)
+    add("Output resistance per output, 1 MHz", interface["rout_ohm"], "Ω", "none", interface_source)
+    add("Largest load per output for a 500 MHz envelope", interface["load_max_ff"], "fF", "none; 100 fF in the benches",
+        interface_source)
+    for key, name in (("psr_1mhz_zero_db", "Supply rejection, 1 MHz, zero input"),
+                      ("psr_100mhz_zero_db", "Supply rejection, 100 MHz, zero input"),
+                      ("psr_1mhz_half_db", "Supply rejection, 1 MHz, half of full scale"),
+                      ("psr_100mhz_half_db", "Supply rejection, 100 MHz, half of full scale")):
+        add(name, interface[key], "dB", "none", interface_source)
+    add("vref current", interface["vref_ua"], "µA", "none", interface_source)
+
     offset = data["offset"]
     low = min(offset[corner]["low"] for corner in corners)
     high = max(offset[corner]["high"] for corner in corners)
@@ -486,9 +524,10 @@ def characteristics(data):
     add("vr loops' phase margin, worse of two", data["pm_vr_deg"], "deg", limit_text(rows["vr_loop_pm"]), bench("loop"))
 
     model = data["model"]
-    for key, name, row in (("gain_err_pct", "Model against transistors, conversion gain at 3.5 GHz", "model_gain"),
-                           ("spur_dbc", "Two-tone spur from the model", "model_spur")):
-        unit = "%" if key == "gain_err_pct" else "dB"
+    for key, name, row, unit in (
+            ("gain_err_pct", "Model against transistors, conversion gain at 3.5 GHz", "model_gain", "%"),
+            ("fs_err_pct", "Model against transistors, full scale", "model_fullscale", "%"),
+            ("spur_dbc", "Two-tone spur from the model", "model_spur", "dB")):
         add(name, model[key], unit, limit_text(rows[row]), f"{MODEL_BENCH} bench, model run, {model['source']}")
 
     width, height = data["core_size"]
@@ -532,8 +571,39 @@ def corner_table(data):
     return "\n".join(lines)
 
 
+def interface_table(data):
+    corners = data["corners"]
+    interface = data["interface"]
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+
+    def add(name, key, digits):
+        lines.append(f"| {name} | " + " | ".join(number_text(interface[key][corner], digits) for corner in corners) + " |")
+
+    add("Output common mode, zero input (mV)", "common_mode_mv", 3)
+    add("Output common mode, half of full scale (mV)", "common_mode_half_mv", 3)
+    add("Output resistance, outp (Ω)", "rout_p_ohm", 3)
+    add("Output resistance, outn (Ω)", "rout_n_ohm", 3)
+    add("Largest load per output for a 500 MHz envelope (fF)", "load_max_ff", 3)
+    add("Envelope path's -3 dB frequency at 100 fF, small-signal (MHz)", "envelope_path_mhz", 3)
+    lines.append("| Envelope bench's -3 dB bandwidth at 100 fF (MHz) | "
+                 + " | ".join(number_text(data["bw_mhz"][corner], 3) for corner in corners) + " |")
+    add("Supply rejection, 1 MHz, zero input (dB)", "psr_1mhz_zero_db", 3)
+    add("Supply rejection, 100 MHz, zero input (dB)", "psr_100mhz_zero_db", 3)
+    add("Gate split for half of full scale (mV)", "half_split_mv", 3)
+    add("Supply rejection, 1 MHz, half of full scale (dB)", "psr_1mhz_half_db", 3)
+    add("Supply rejection, 100 MHz, half of full scale (dB)", "psr_100mhz_half_db", 3)
+    add("vref current (µA)", "vref_ua", 3)
+    return "\n".join(lines)
+
+
+def ripple_share(data, key, ripple=0.01):
+    # Output ripple for a vdd ripple of the given amplitude, as a share of the corner's full-scale output
+    return {corner: 100*ripple*10**(-data["interface"][key][corner]/20)/(data["fs_output_mv"][corner]/1000)
+            for corner in data["corners"]}
+
+
 # PLOTS
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange", "ff_cold": "tab:green"}
 
 
 def pyplot():
@@ -562,7 +632,7 @@ def plot_conversion(data, path, generated):
         amplitude, change = data["levels"][corner]
         gain, fullscale = data["k_gain"][corner], data["fs_mv"][corner]/1000
         shown = amplitude > 1e-3
-        colour = COLOURS.get(corner, None)
+        colour = COLOURS[corner]
         left.plot(1e3*amplitude[shown], 1e3*change[shown], "o-", color=colour, markersize=3, label=corner)
         left.plot(1e3*amplitude[shown], 1e3*gain*amplitude[shown]**2, ":", color=colour, linewidth=0.8)
         left.plot(1e3*fullscale, 900*gain*fullscale**2, "x", color=colour, markersize=8)
@@ -611,25 +681,29 @@ def corner_label(table, name):
 
 def plot_frequency(data, path, generated):
     plt = pyplot()
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0))
+    from matplotlib.lines import Line2D
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.6))
     for corner in data["corners"]:
         tones = data["tones"][corner]
         frequency = tones["frequency"]/1e9
         reference = int(np.argmin(abs(tones["frequency"] - 3.5e9)))
-        colour = COLOURS.get(corner, None)
+        colour = COLOURS[corner]
         left.plot(frequency, 20*np.log10(abs(tones["change"]/tones["change"][reference])), "o-", color=colour,
-                  markersize=3, label=f"{corner}, pins")
+                  markersize=3)
         left.plot(frequency, 20*np.log10(abs(tones["source_change"]/tones["source_change"][reference])), "s--",
-                  color=colour, markersize=3, label=f"{corner}, source")
+                  color=colour, markersize=3)
         right.plot(frequency, 1e15*tones["input_cap"], "o-", color=colour, markersize=3, label=corner)
     left.set_xlabel("tone frequency (GHz)")
-    left.set_ylabel("conversion against 3.5 GHz (dB)")
-    left.set_title("125 mV at the pins, or the 3.5 GHz source")
-    left.legend(fontsize=5, ncol=2)
+    left.set_ylabel("output DC change against 3.5 GHz (dB)")
+    left.set_title("Conversion against frequency")
+    left.legend(handles=[Line2D([], [], color="grey", marker="o", markersize=3, label="125 mV at the pins"),
+                         Line2D([], [], color="grey", marker="s", markersize=3, linestyle="--",
+                                label="source set for 125 mV at 3.5 GHz")], fontsize=7, loc="lower left")
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("input capacitance per pin (fF)")
-    right.set_title("seen from the 50 ohm source")
-    right.legend()
+    right.set_title("Input capacitance")
+    right.legend(fontsize=7, title="corner", title_fontsize=7)
     save(plt, figure, path, generated)
 
 
@@ -638,7 +712,7 @@ def plot_envelope(data, path, generated):
     figure, axis = plt.subplots(figsize=(5.0, 3.0))
     for corner in data["corners"]:
         spacing, amplitude = data["envelope"][corner]
-        axis.semilogx(spacing/1e6, 20*np.log10(amplitude/amplitude[0]), "o-", color=COLOURS.get(corner, None),
+        axis.semilogx(spacing/1e6, 20*np.log10(amplitude/amplitude[0]), "o-", color=COLOURS[corner],
                       markersize=3, label=f"{corner}, {data['bw_mhz'][corner]:.0f} MHz")
     axis.axhline(-3, color="grey", linewidth=0.8)
     axis.set_xlabel("tone spacing, beat frequency (MHz)")
@@ -650,36 +724,38 @@ def plot_envelope(data, path, generated):
 
 def plot_twotone(data, path, generated):
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(6.0, 3.0))
-    frequency, amplitude = data["spectrum"]["tt"]
-    shown = (frequency > 0) & (frequency <= 9e9)
-    floor = 1e-9
-    axis.vlines(frequency[shown]/1e9, 20*np.log10(floor), 20*np.log10(np.maximum(amplitude[shown], floor)),
-                color="black", linewidth=0.8, label="transistors, tt")
-    axis.set_xscale("log")
     sys.path.insert(0, ROOT)
     from model import model as behavioural
 
-    products = behavioural.two_tone(behavioural.load_parameters(data["model"]["parameters"]["tt"]))
-    axis.plot([0.1, 0.2], 20*np.log10([products["beat"], products["twice_beat"]]), "o", color="tab:red",
-              markerfacecolor="none", label="model, tt")
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("output amplitude (dBV)")
-    axis.set_ylim(-160, 0)
-    axis.set_title(f"4.0 and 4.1 GHz at 80% of full scale; spur {data['spur_dbc']['tt']:.1f} dB at tt")
-    axis.legend()
+    corners = data["corners"]
+    figure, axes = plt.subplots(1, len(corners), figsize=(9.0, 2.8), sharey=True)
+    floor = 1e-9
+    for axis, corner in zip(np.atleast_1d(axes), corners):
+        frequency, amplitude = data["spectrum"][corner]
+        shown = (frequency > 0) & (frequency <= 9e9)
+        axis.vlines(frequency[shown]/1e9, 20*np.log10(floor), 20*np.log10(np.maximum(amplitude[shown], floor)),
+                    color=COLOURS[corner], linewidth=0.8, label="transistors")
+        products = behavioural.two_tone(behavioural.load_parameters(data["model"]["parameters"][corner]))
+        axis.plot([0.1, 0.2], 20*np.log10([products["beat"], products["twice_beat"]]), "o", color="grey",
+                  markerfacecolor="none", label="model")
+        axis.set_xscale("log")
+        axis.set_ylim(-160, 0)
+        axis.set_title(f"{corner}: spur {data['spur_dbc'][corner]:.1f} dB", fontsize=7)
+        axis.set_xlabel("frequency (GHz)")
+    np.atleast_1d(axes)[0].set_ylabel("output amplitude (dBV)")
+    np.atleast_1d(axes)[0].legend(fontsize=6, loc="upper right")
     save(plt, figure, path, generated)
 
 
 def plot_offset(data, path, generated):
     plt = pyplot()
     corners = data["corners"]
-    figure, axes = plt.subplots(1, len(corners), figsize=(7.5, 2.4), sharey=True)
+    figure, axes = plt.subplots(1, len(corners), figsize=(9.0, 2.4), sharey=True)
     limit = data["config"]["rows"]["offset_3sigma"]
     for axis, corner in zip(np.atleast_1d(axes), corners):
         offsets = [sample["offset_pct"] for sample in data["samples"][corner]]
         statistic = data["offset"][corner]
-        axis.hist(offsets, bins=np.arange(-12, 12.1, 1.5), color=COLOURS.get(corner, None), alpha=0.7)
+        axis.hist(offsets, bins=np.arange(-12, 12.1, 1.5), color=COLOURS[corner], alpha=0.7)
         for bound in (limit["min"], limit["max"]):
             axis.axvline(bound, color="grey", linewidth=0.8)
         for bound in (statistic["low"], statistic["high"]):
@@ -700,13 +776,14 @@ def runs_table(arguments, data):
         "|---|---|---|",
         f"| corners | `signoff sim` of {', '.join(CORNER_BENCHES)} at {corners}, no mismatch | {arguments.corners} |",
         f"| model | `signoff sim` of the {MODEL_BENCH} bench at {corners} | {arguments.model} |",
+        f"| interface | `signoff sim sweeps/interface.toml {INTERFACE_BENCH}` at {corners} | {arguments.interface} |",
         f"| samples | `signoff sim` of offset, {count} fixed-seed mismatch samples at each of {corners} | {arguments.samples} |",
         f"| temperature | `signoff sim` of fs at {', '.join(TEMPERATURE_CORNERS)} with the temperature set to "
         f"{', '.join(f'{value:g}' for value in temperatures)} C | {arguments.temperature} |",
         f"| sizing tables | `make tables` (scripts/sizing_tables.py), tt, 27 C, Vds 0.9 V | {arguments.sizing} |",
         f"| layout | `make layout` (scripts/layout_core.py) | {arguments.gds} |",
         "| contributors | `make contributors`, one nominal run a device step at tt and ss_hot, schematic | "
-        "Offset contributors, Full-scale contributors |",
+        "the Offset contributors and Full-scale contributors records |",
     ])
 
 
@@ -739,11 +816,23 @@ def pin_table(data):
     return "\n".join(lines)
 
 
+def spread_text(values, unit, digits):
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    return (f"{number_text(values[low], digits)} {unit} at {low} to {number_text(values[high], digits)} {unit} at {high}, "
+            f"a ratio of {values[high]/values[low]:.2f}")
+
+
 def document(arguments, data, generated):
     width, height = data["core_size"]
+    corners = data["corners"]
+    zero_ripple = ripple_share(data, "psr_100mhz_zero_db")
+    half_ripple = ripple_share(data, "psr_100mhz_half_db")
+    zero_worst = max(zero_ripple, key=zero_ripple.get)
+    half_worst = max(half_ripple, key=half_ripple.get)
     return f"""# leesquare datasheet
 
-{generated}. Every figure names its run, listed under Runs; do not edit by hand.
+{generated}. Every figure names its run, listed under Runs below; do not edit by hand.
 
 leesquare is an energy detector for the non-coherent IR-UWB receiver of a low-band transceiver (3.1 to 4.8 GHz) on SKY130. It squares the LNA's differential output with a MOS square-law cell with threshold-cancelling shifters and delivers the envelope as a differential voltage, outp - outn, which rises with input power. A constant-overdrive bias holds the unit device's overdrive, and so the full-scale range, over process and supply, and a PTAT share of its reference holds it over temperature. A replica squarer at zero input cancels the standing current. It needs no clock, enable or trim.
 
@@ -761,19 +850,36 @@ leesquare is an energy detector for the non-coherent IR-UWB receiver of a low-ba
 
 ## Electrical characteristics
 
-Min and max are over the four corners, typical is tt. Full scale is the peak differential input at the pins of a 3.5 GHz tone at which the output DC change falls 10% under K·A², with K fitted over the levels below 0.8 of full scale. "extracted core" means lsq_core extracted from its drawn layout (capacitance only) with every other block a schematic with estimated wire loads; signoff's own tables label this netlist "schematic". Limits marked "specification" are the specification's, those marked "project" are rows of our own. A figure under a limit held at tt alone is given at every corner for reference.
+Min and max are over every corner ({", ".join(corners)}), typical is tt. Full scale is the peak differential input at the pins of a 3.5 GHz tone at which the output DC change falls 10% under K·A², with K fitted over the levels below 0.8 of full scale. "extracted core" means lsq_core extracted from its drawn layout (capacitance only) with every other block a schematic with estimated wire loads; signoff's own tables label this netlist "schematic". Limits marked "specification" are the specification's, those marked "project" are rows of our own. A figure under a limit held at tt alone is given at every corner for reference. The output interface's figures and their methods are under Output interface below.
 
 {characteristics(data)}
 
-The model's rows come from the model bench at each corner. Its conversion is compared with one whole-circuit tone at 3.5 GHz, and its spur comes from the series a + bV² + cV⁴ fitted to block simulations at the same corner.
+The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with one whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5).
 
-The unit device's fT of {data['unit_ft_ghz']:.2f} GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (Segmented channel). At the bias of the tt run ({data['ib_ua']['tt']:.1f} µA in MA's two units, {data['bias_density']:.2f} µA/µm) the tables give {data['bias_ft_ghz']:.2f} GHz.
+The unit device's fT of {data['unit_ft_ghz']:.2f} GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run ({data['ib_ua']['tt']:.1f} µA in MA's two units, {data['bias_density']:.2f} µA/µm) the tables give {data['bias_ft_ghz']:.2f} GHz.
 
 ## Figures per corner
 
-The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (Offset contributors, Full-scale contributors) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
+The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. K runs from {spread_text(data['k_gain'], 'V/V²', 3)}, and the full-scale output from {spread_text(data['fs_output_mv'], 'mV', 3)}; a detection threshold set in volts at the output moves by as much over the corners. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (the Offset contributors and Full-scale contributors records) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
 
 {corner_table(data)}
+
+## Output interface
+
+We state the outputs as they meet the next stage (the design review, LR-8). Every figure here comes from the interface bench (interface run, {data['interface_source']}), which drives each input from 50 Ω and loads each output with 100 fF as every bench does, and first finds K and full scale by the fs bench's staircase at its own corner.
+
+| Figure | Method |
+|---|---|
+| Output common mode | (outp + outn)/2 from an operating point, at zero input and at half of full scale |
+| Output resistance | 1 A of .ac into each output in turn at 1 MHz, where the 100 fF load is 1.6 MΩ; the electrical characteristics give the greater of the two, and between outp and outn it is their sum |
+| Largest load | the small-signal envelope path: 1 A of .ac into the summing node stands for the core's envelope current, and outp - outn must stay within 3 dB of its 1 MHz value from 1 MHz to 500 MHz; the same load on each output is bisected over 0 to 10 pF. At 100 fF the path's -3 dB frequency stands beside the envelope bench's bandwidth, which also holds the core's own response to the beat |
+| Supply rejection | 1 V of .ac on vdd with vref held, over the ripple of outp - outn, at 1 MHz and 100 MHz; at zero input, and with the gates held apart at DC by noiseless bench currents into the gate nets, as the snr bench holds them |
+| Half of full scale | the gate split at which the output changes by K·(FS/2)², the square-law output of a 3.5 GHz tone at half of full scale; the generator refuses a run whose split landed more than {100*HALF_SCALE_TOLERANCE:g}% off |
+| vref current | the current drawn from the 1.2 V source through 100 Ω, at zero input |
+
+{interface_table(data)}
+
+A vdd ripple of 10 mV at 100 MHz gives at most {zero_ripple[zero_worst]:.2f}% of the full-scale output at zero input ({zero_worst}) and {half_ripple[half_worst]:.2f}% at half of full scale ({half_worst}).
 
 ## Plots
 
@@ -781,11 +887,11 @@ Conversion against input amplitude (fs bench, corners run, {data['sources']['fs'
 
 ![Conversion against amplitude](datasheet_conversion.png)
 
-Full scale and K over temperature (fs bench, temperature run, {data['temperature_source']}). Sweeps (Full scale over temperature at tt) records the same tt sweep:
+Full scale and K over temperature (fs bench, temperature run, {data['temperature_source']}). The Sweeps record, section Full scale over temperature at tt, holds the same tt sweep:
 
 ![Full scale over temperature](datasheet_temperature.png)
 
-Conversion against frequency and input capacitance (flat bench, corners run, {data['sources']['flat']}):
+Conversion against frequency, at 125 mV at the pins and from a source set for 125 mV at 3.5 GHz, and input capacitance per pin (flat bench, corners run, {data['sources']['flat']}):
 
 ![Conversion against frequency](datasheet_frequency.png)
 
@@ -793,11 +899,11 @@ Envelope response (envelope bench, corners run, {data['sources']['envelope']}), 
 
 ![Envelope response](datasheet_envelope.png)
 
-Two-tone output spectrum at tt (twotone bench, corners run, {data['sources']['twotone']}), from a DFT of the last 20 ns, with the model's beat and spur at tt (two_tone of model/model.py on the model run's parameters at tt). Each takes 80% of its own full scale:
+Two-tone output spectrum at each corner (twotone bench, corners run, {data['sources']['twotone']}), tones at 4.0 and 4.1 GHz, from a DFT of the last 20 ns, with the model's beat and spur at the same corner (two_tone of model/model.py on the model run's parameters). Each takes 80% of its own full scale:
 
 ![Two-tone spectrum](datasheet_twotone.png)
 
-Offset of the {data['offset']['tt']['count']} transistor samples at each corner (offset bench, samples run, {data['samples_source']}), with the specification's limits in grey and mean ± 3σ dotted. The model's histograms are in Model sweeps (Offset under mismatch).
+Offset of the {data['offset']['tt']['count']} transistor samples at each corner (offset bench, samples run, {data['samples_source']}), with the specification's limits in grey and mean ± 3σ dotted. The model's histograms are in the Model sweeps record, section Offset under mismatch.
 
 ![Offset histogram](datasheet_offset.png)
 
@@ -818,6 +924,7 @@ def main(argv):
     parser.add_argument("--model", default="build/datasheet/model")
     parser.add_argument("--samples", default="build/datasheet/samples")
     parser.add_argument("--temperature", default="build/datasheet/temperature")
+    parser.add_argument("--interface", default="build/datasheet/interface")
     parser.add_argument("--sizing", default="build/sizing")
     parser.add_argument("--gds", default="build/gds/lsq_core.gds")
     parser.add_argument("--out", default="doc")

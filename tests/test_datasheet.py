@@ -235,3 +235,57 @@ def test_ports_must_match_the_pin_table(tmp_path):
     path.write_text(".subckt leesquare inp inn outp outn vref enable vdd vss\n.ends\n")
     with pytest.raises(ValueError, match="differ"):
         datasheet.top_ports(str(path))
+
+
+# INTERFACE
+def test_interface_figures_take_the_worse_output(tmp_path):
+    make_run(tmp_path, bench="interface", label="tt", log="interface.log")
+    figures = datasheet.interface_figures(str(tmp_path), "tt")
+    assert figures["rout_ohm"] == 630.0
+    assert figures["load_max_ff"] == 410.0 and figures["vref_ua"] == 2.6
+    log = tmp_path/"spec"/"interface"/"tt"/"run.log"
+    log.write_text(log.read_text().replace("6.2000000000e+02", "6.5000000000e+02"))
+    assert datasheet.interface_figures(str(tmp_path), "tt")["rout_ohm"] == 650.0
+
+
+def test_interface_refuses_a_missed_half_scale_or_a_missing_figure(tmp_path):
+    run = make_run(tmp_path, bench="interface", label="tt", log="interface.log")
+    text = (run/"run.log").read_text()
+    (run/"run.log").write_text(text.replace("half_change_mv = 2.8500000000e+01", "half_change_mv = 2.9000000000e+01"))
+    with pytest.raises(ValueError, match="half-scale"):
+        datasheet.interface_figures(str(tmp_path), "tt")
+    (run/"run.log").write_text(text.replace("load_max_ff = 4.1000000000e+02\n", ""))
+    with pytest.raises(ValueError, match="no figure load_max_ff"):
+        datasheet.interface_figures(str(tmp_path), "tt")
+    with pytest.raises(ValueError, match="no run of interface at ss_hot"):
+        datasheet.interface_figures(str(tmp_path), "ss_hot")
+
+
+def test_ripple_share_of_full_scale_output():
+    # 40 dB turns 10 mV of vdd ripple into 0.1 mV, 0.1% of a 100 mV full-scale output; 20 dB into 1 mV
+    data = {"corners": ["tt", "ff_hot"], "interface": {"psr": {"tt": 40.0, "ff_hot": 20.0}},
+            "fs_output_mv": {"tt": 100.0, "ff_hot": 50.0}}
+    share = datasheet.ripple_share(data, "psr")
+    assert share["tt"] == pytest.approx(0.1)
+    assert share["ff_hot"] == pytest.approx(2.0)
+
+
+def test_spread_text_in_both_orders():
+    for values in ({"tt": 1.8, "ss_cold": 2.76, "ff_hot": 1.29}, {"ff_hot": 1.29, "ss_cold": 2.76, "tt": 1.8}):
+        assert datasheet.spread_text(values, "V/V²", 3) == "1.29 V/V² at ff_hot to 2.76 V/V² at ss_cold, a ratio of 2.14"
+
+
+# PLOTS
+def test_every_corner_of_the_limits_has_a_colour():
+    corners = datasheet.configuration(os.path.join(os.path.dirname(__file__), ".."))["corners"]
+    assert len(corners) == 5
+    assert all(corner in datasheet.COLOURS for corner in corners)
+    assert len({datasheet.COLOURS[corner] for corner in corners}) == len(corners)
+
+
+def test_frequency_plot_of_five_corners(tmp_path):
+    tones = datasheet.read_tones(os.path.join(CASES, "flat_tones.txt"))
+    corners = list(datasheet.COLOURS)
+    datasheet.plot_frequency({"corners": corners, "tones": {corner: tones for corner in corners}},
+                             str(tmp_path/"frequency.png"), "test")
+    assert 0 < os.path.getsize(tmp_path/"frequency.png") < 100e3
