@@ -111,6 +111,20 @@ datasheet: build/requirements.done layout tables
 	python3 scripts/datasheet.py --corners $(DATASHEET_RUNS)/corners --model $(DATASHEET_RUNS)/model --samples $(DATASHEET_RUNS)/samples \
 	  --temperature $(DATASHEET_RUNS)/temperature --sizing build/sizing --gds build/gds/lsq_core.gds --out doc
 
+# OFFSET YIELD
+# Outside CI: the offset bench on 200 samples at ss_hot and ff_hot on a seed that CI does not use,
+# then doc/offset_yield.md (scripts/offset_yield.py) with sigma's confidence interval.
+.PHONY: offset-yield
+OFFSET_YIELD_RUNS := build/offset_yield
+OFFSET_YIELD_CORNERS := ss_hot,ff_hot
+OFFSET_YIELD_SEED := 7
+OFFSET_YIELD_JOBS ?= 3
+OFFSET_YIELD_COMMAND := signoff sim $(CONFIG) offset --corner $(OFFSET_YIELD_CORNERS) --samples 200 --seed $(OFFSET_YIELD_SEED)
+offset-yield: build/requirements.done layout
+	$(OFFSET_YIELD_COMMAND) -j $(OFFSET_YIELD_JOBS) --out $(OFFSET_YIELD_RUNS) | tail -n 3
+	python3 scripts/offset_yield.py --run $(OFFSET_YIELD_RUNS) --corners $(OFFSET_YIELD_CORNERS) --seed $(OFFSET_YIELD_SEED) \
+	  --command "$(OFFSET_YIELD_COMMAND)" --out doc/offset_yield.md
+
 # TESTS AND SIGN-OFF
 # The whole circuit with the extracted core, then the core alone with its DRC, LVS and layout fault
 test: build/requirements.done layout
