@@ -10,9 +10,9 @@ vsupply vdd 0 {vdd}
 vcommon vcm 0 {0.9*vdd}
 
 * LOADS
-* sum and ref held where the 1.85 kohm loads put them at 2IB, about 0.2 V under vdd
-vsum sum 0 {vdd-0.2}
-vref ref 0 {vdd-0.2}
+* sum and ref held where the 2.0 kohm loads put them at 2IB, about 0.22 V under vdd
+vsum sum 0 {vdd-0.22}
+vref ref 0 {vdd-0.22}
 
 * BIAS REFERENCES
 * nbias from one unit device at IB (6.4 uA/um on 8.6 um), ncas from the bias block's cascode diode
@@ -33,7 +33,8 @@ print two_ib_ua sum_ua ref_ua
 * No figure for a dead or runaway core, whose error would read small
 if ref_ua gt 0.5*two_ib_ua and ref_ua lt 1.5*two_ib_ua
   let standing_error_pct = 100*abs(sum_ua - ref_ua)/two_ib_ua
-  print standing_error_pct
+  let standing_signed_pct = 100*(sum_ua - ref_ua)/two_ib_ua
+  print standing_error_pct standing_signed_pct
 else
   echo "core: replica current outside half to 1.5 times 2IB"
 end

@@ -15,8 +15,8 @@ etail1 probe_tail1 0 xdut.xcore.tail1 0 1
 etail2 probe_tail2 0 xdut.xcore.tail2 0 1
 esource1 probe_source1 0 xdut.xcore.source1 0 1
 esource2 probe_source2 0 xdut.xcore.source2 0 1
-xprobe_tail1 probe_tail1 probe_nbias 0 0 sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
-xprobe_tail2 probe_tail2 probe_nbias 0 0 sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+xprobe_tail1 probe_tail1 probe_nbias 0 0 sky130_fd_pr__nfet_01v8 w=24.25 l=1.89 nf=1 ad=7.033 as=7.033 pd=49.08 ps=49.08
+xprobe_tail2 probe_tail2 probe_nbias 0 0 sky130_fd_pr__nfet_01v8 w=24.25 l=1.89 nf=1 ad=7.033 as=7.033 pd=49.08 ps=49.08
 xprobe_cascode1 probe_source1 probe_ncas probe_tail1 0 sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 xprobe_cascode2 probe_source2 probe_ncas probe_tail2 0 sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 .save @m.xprobe_tail1.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_tail2.msky130_fd_pr__nfet_01v8[vdsat]

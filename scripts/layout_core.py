@@ -5,29 +5,29 @@ from pathlib import Path
 import gdstk
 
 # DEVICE TABLE
-# name: drain, gate, source, finger width, length, fingers; the schematic's sizes, one row's
-# devices share finger width
+# name: drain, gate, source, finger width, length, fingers, current in IB; the schematic's sizes,
+# one row's devices share finger width
 DEVICES = {
-    "m1": ("sum", "gp", "source1", 8.6, 0.63, 1),
-    "m2": ("sum", "gn", "source2", 8.6, 0.63, 1),
-    "m3": ("vdd", "gn", "source1", 8.6, 0.63, 20),
-    "m4": ("vdd", "gp", "source2", 8.6, 0.63, 20),
-    "tail1": ("tail1", "nbias", "vss", 8.6, 0.63, 21),
-    "tail2": ("tail2", "nbias", "vss", 8.6, 0.63, 21),
-    "cascode1": ("source1", "ncas", "tail1", 8.6, 0.15, 21),
-    "cascode2": ("source2", "ncas", "tail2", 8.6, 0.15, 21),
-    "m5": ("replica_drain", "vcm", "source3", 8.6, 2.52, 2),
-    "m6": ("replica_drain", "vcm", "source4", 8.6, 2.52, 2),
-    "m7": ("vdd", "vcm", "source3", 8.6, 2.52, 4),
-    "m8": ("vdd", "vcm", "source4", 8.6, 2.52, 4),
-    "tail3": ("tail3", "nbias", "vss", 8.6, 0.63, 3),
-    "tail4": ("tail4", "nbias", "vss", 8.6, 0.63, 3),
-    "cascode3": ("source3", "ncas", "tail3", 8.6, 0.15, 3),
-    "cascode4": ("source4", "ncas", "tail4", 8.6, 0.15, 3),
+    "m1": ("sum", "gp", "source1", 8.6, 0.63, 1, 1),
+    "m2": ("sum", "gn", "source2", 8.6, 0.63, 1, 1),
+    "m3": ("vdd", "gn", "source1", 8.6, 0.63, 20, 20),
+    "m4": ("vdd", "gp", "source2", 8.6, 0.63, 20, 20),
+    "tail1": ("tail1", "nbias", "vss", 24.25, 1.89, 14, 21),
+    "tail2": ("tail2", "nbias", "vss", 24.25, 1.89, 14, 21),
+    "cascode1": ("source1", "ncas", "tail1", 8.6, 0.15, 21, 21),
+    "cascode2": ("source2", "ncas", "tail2", 8.6, 0.15, 21, 21),
+    "m5": ("replica_drain", "vcm", "source3", 8.6, 2.52, 2, 1),
+    "m6": ("replica_drain", "vcm", "source4", 8.6, 2.52, 2, 1),
+    "m7": ("vdd", "vcm", "source3", 8.6, 2.52, 4, 2),
+    "m8": ("vdd", "vcm", "source4", 8.6, 2.52, 4, 2),
+    "tail3": ("tail3", "nbias", "vss", 24.25, 1.89, 2, 3),
+    "tail4": ("tail4", "nbias", "vss", 24.25, 1.89, 2, 3),
+    "cascode3": ("source3", "ncas", "tail3", 8.6, 0.15, 3, 3),
+    "cascode4": ("source4", "ncas", "tail4", 8.6, 0.15, 3, 3),
 }
 # name: terminals, width, length of the res_high_po body
 RESISTORS = {
-    "replica_drop": ("ref", "replica_drain", 2.85, 22.0),
+    "replica_drop": ("ref", "replica_drain", 2.85, 23.8),
 }
 RF_NETS = {"source1", "source2", "source3", "source4"}
 
@@ -208,11 +208,10 @@ def strip_y(level, height):
     return -FIRST_LEVEL + (level + 1) * LEVEL
 
 
-def draw_row(cell, row, y0, width):
+def draw_row(cell, row, y0):
     strips, gates, islands = place(row)
-    if DEVICES[row["left"][0]][3] != width:
-        sys.exit(f"layout_core: the {row['name']} row's fingers are not {width} um wide")
-    row["strips"], row["y0"] = strips, y0
+    width = DEVICES[row["left"][0]][3]
+    row["strips"], row["y0"], row["width"] = strips, y0, width
     for a, b in islands:
         box(cell, DIFF, a, y0, b, y0 + width)
     box(cell, NSDM, islands[0][0] - 0.125, y0 - 0.125, islands[-1][1] + 0.125, y0 + width + 0.125)
@@ -329,22 +328,21 @@ def label(cell, layer, net, x, y):
 
 def build():
     cell = gdstk.Cell("lsq_core")
-    width = DEVICES["m1"][3]
     extents = []
     y0 = 0.0
     rows = {}
     for row in ROWS:
         rows[row["name"]] = row
-        extents.append(draw_row(cell, row, y0, width))
+        extents.append(draw_row(cell, row, y0))
         row["extent"] = extents[-1]
-        y0 += width + 2 * FIRST_LEVEL + ROW_GAP
+        y0 += row["width"] + 2 * FIRST_LEVEL + ROW_GAP
 
     # DROP RESISTOR
     # beside the cascode row, the inner head on replica_drain, the outer one the ref port
     ref, drain, _, resistor_length = RESISTORS["replica_drop"]
     cascodes = rows["cascodes"]
     resistor_left = snap(cascodes["extent"][0] - RING_CLEARANCE - resistor_length - 2 * HEAD)
-    resistor_y = snap(cascodes["y0"] + width / 2)
+    resistor_y = snap(cascodes["y0"] + cascodes["width"] / 2)
     outer_head, inner_head = draw_resistor(cell, "replica_drop", resistor_left, resistor_y)
     x_min = min(min(e[0] for e in extents), resistor_left) - RING_CLEARANCE
     x_max = max(e[1] for e in extents) + RING_CLEARANCE
@@ -362,7 +360,7 @@ def build():
             span = rows[name]["bus_x"][net]
             span[:] = [min(span[0], x - 1.0), max(span[1], x + 1.0)]
         y_low, y_high = rows[lower]["bus_y"][net], rows[upper]["bus_y"][net]
-        count = math.ceil(fingers(cascode[net]) * UNIT_CURRENT / VIA2_LIMIT)
+        count = math.ceil(DEVICES[cascode[net]][6] * UNIT_CURRENT / VIA2_LIMIT)
         offsets = [0.4 * (k - (count - 1) / 2) for k in range(count)]
         for y in (y_low, y_high):
             for offset in offsets:
@@ -384,7 +382,7 @@ def build():
         for net, (a, b) in row["bus_x"].items():
             y = row["bus_y"][net]
             # the whole current may come from one end
-            current = UNIT_CURRENT * max(sum(fingers(name) for name in DEVICES if DEVICES[name][k] == net)
+            current = UNIT_CURRENT * max(sum(DEVICES[name][6] for name in DEVICES if DEVICES[name][k] == net)
                                          for k in (0, 2))
             height = max(BUS, snap(current / METAL_LIMIT))
             box(cell, MET2, a, y - height / 2, b, y + height / 2)
@@ -393,7 +391,7 @@ def build():
     # with a bar between each two rows, since no diffusion may lie 15 um or more from a tap (LU.2)
     outer = (x_min - RING, y_min - RING, x_max + RING, y_max + RING)
     inner = (x_min, y_min, x_max, y_max)
-    bars = [snap((upper["y0"] + lower["y0"] + width) / 2) for lower, upper in zip(ROWS, ROWS[1:])]
+    bars = [snap((upper["y0"] + lower["y0"] + lower["width"]) / 2) for lower, upper in zip(ROWS, ROWS[1:])]
     ring = gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]), gdstk.rectangle(inner[:2], inner[2:]), "not")
     ring = gdstk.boolean(ring, [gdstk.rectangle((x_min, y - RING / 2), (x_max, y + RING / 2)) for y in bars], "or")
     for layer in (TAP, LI, MET1):

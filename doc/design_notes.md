@@ -7,6 +7,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Couplers sized for the wrong gate load.** The first 2 pF couplers lost 1.3 dB at 3.1 GHz and 1.9 dB at 4.8 GHz (schematic, tt, scratch chain run of lsq_input and lsq_core). Each gate net loads 270 fF at 100 MHz and 380 fF at 4.8 GHz, not the 100 fF we assumed, because the shifter's gate capacitance is only about 75% bootstrapped (body effect, and the heavy common-source node shunts it at RF). We raised the couplers to 6.1 pF. The 1.45 dB that remains at 4.8 GHz is set by the 50 ohm source driving that load, so lsq_input cannot reach the 0.5 dB budget alone.
 - **Follower sink ran at 212 uA instead of 150 uA.** At the same gate voltage the 1.26 um sink conducts more per unit width than the 0.63 um unit device. We cut its width from 51.6 to 36 um, sized in simulation rather than by the width ratio.
 - **Output and summing poles too low.** The first cut put the output pole at 0.94 GHz (725 ohm and 50 fF behind the follower's 400 ohm) and the summing pole at 1.20 GHz with a 30 um^2 follower. With 310 ohm, 34 fF and a 20 um^2 follower they moved to 1.35 and 1.45 GHz at tt.
+- **Swing 0.9% over its row (the design review, LR-9).** swing_tt read 100.9 mV at tt. RL went from 1.85 to 2.0 kohm (5.7/34.6), and the replica's drop resistor from 2.75 to 2.97 kohm with it, since it tracks RL·IB. Swing reads 107.8 mV at tt, and the envelope 842, 787, 666, 911 and 1097 MHz at tt, ss_cold, ss_hot, ff_hot and ff_cold, against 896, 838, 714, 982 and 1170 MHz before (`signoff sim signoff/leesquare.toml envelope swing --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3`, extracted core, final circuit with the offset attempts below). The larger output swing compressed earlier: full scale at ss_cold fell from 232.1 to 229.4 mV, under fs_corners' 230 mV, so the tail width was set again for 1.6% more IB (offset attempt 4). Full scale reads 252.3, 233.3, 249.0, 255.5 and 236.9 mV over the same corners, tail headroom at least 84.8 mV and sink headroom at least 127.4 mV, both at ss_cold (`signoff sim signoff/leesquare.toml fs --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3`, extracted core), and supply current 3.375 mA at tt (the same with idd loop startup). The project rows swing_margin (105 mV at tt) and envelope_margin (600 MHz at every corner) hold the margin.
 
 ## Core
 
@@ -54,6 +55,13 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - Attempt 3: attempt 2 plus 44 um^2 followers and 151 um^2 sinks. On the same draw sigma fell only from 3.03 to 3.00% at ss_hot, while the envelope fell from 714 to 610 MHz at ss_hot (60 um^2 followers left 506 MHz). We did not keep it: it buys 1% of sigma for 15% of the envelope.
   - The row stays marginal in expectation. Two further seeds of the attempt-3 circuit at ss_hot gave -10.35/+11.16% and -10.97/+11.62% (`--seed 2`, `--seed 3`), and the contributor tables put the root sum at 2.92% at ss_hot and 2.50% at tt (3.21% and 2.60% before; `make contributors`, schematic), against 3.03% and 2.59% from the locked samples on the extracted core. The extracted core spreads more than the table, partly because each 8.6 um finger there takes the kit's narrow-width factor of about 6%. M1, M2 and the replica tails now hold about 80% of the variance, and neither shrinks without fT or current.
 
+- **Offset sigma over 2.5% at ss_hot (the design review, LR-4).** 100 samples at ss_hot on seed 7 give sigma 2.97% for the circuit above (mean +0.01%; the same command on a scratch copy of the configuration that points at that circuit's cells and drawn core, extracted core). Each screening run below is `signoff sim signoff/leesquare.toml offset --corner ss_hot --samples 100 --seed 7 -j 3` on the extracted core. The standing current is read with `signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, whose standing_signed_pct gives the sign, at tt, ss_cold, ss_hot, ff_hot and ff_cold.
+  - Another length in the replica tails alone does not copy the main tails. Against the 0.63 um finger, six 8.6/1.26 fingers moved the copy by -2.4 to +1.1% of 2IB over the corners from its value at tt, and three 13.5/0.99 fingers, in the 0.63 um finger's model bin, by -3.6 to +1.3% (scratch core bench on a schematic split into single fingers, as the extraction gives them; it reproduced the extracted core's figures to 0.001%). The kit's threshold and its temperature and corner shifts depend on length.
+  - Attempt 4: main and replica tails on one finger, 12.35/1.26 (21 and 3 fingers), 2.87 times the unit's area, with RL at 2.0 kohm (Input and output). The replica copies the main tails by construction: the signed standing error reads -0.05, +0.12, +0.24, -0.18 and -0.25% of 2IB, against -0.05, +0.06, +0.17, -0.15 and -0.22% before, within 0.08% at every corner. The copy of the bias device's 0.63 um finger moves with the corner, and the width sets IB at tt: 12.15 um left full scale at 229.4 mV at ss_cold, 12.35 um gives 232.0 mV and 3.389 mA at tt (`signoff sim signoff/leesquare.toml fs idd --corner ss_cold,tt --samples 0 -j 3`, extracted core). Sigma 2.71% (mean +0.09%), from 2.97%. Kept.
+  - Attempt 5: attempt 4 plus sinks of 151 um^2 (60/2.52, 172 uA at tt). Sigma 2.67% on the same draw: the core did not change, so the samples pair with attempt 4's (correlation 0.997). The envelope at ss_hot fell from 674 to 664 MHz (`signoff sim signoff/leesquare.toml envelope --corner ss_hot --samples 0`, extracted core). Kept. Followers of 42 um^2 (0.7 um long) with it left 555 MHz, and RL at twice the area (8.06/49.45) 613 MHz; neither was kept.
+  - Attempt 6: attempt 5 with the tail finger at 24.25/1.89, 14 main and 2 replica fingers at 1.5 IB each, 8.5 times the unit's area a finger. The signed standing error reads -0.05, +0.14, +0.24, -0.18 and -0.24% of 2IB. The longer tails run at a lower gm/ID, so their sensitivities fall too (replica tails +0.81 against +0.97%/mV at ss_hot). Sigma 2.44% (95% interval 2.14 to 2.84%), mean +0.68%, -6.64/+8.01% at 3 sigma; this is a new draw, since the drawn core's device order changed. The costs: the core grows from 3009 to 4387 um^2 (the tail row is 24.25 um tall), the tails' gate area on nbias is 5.6 times as large (1470 against 260 um^2), which takes the bias loop's least phase margin from 86.8 to 82.1 deg (ff_hot; loop bench in the run of Input and output), and K at tt reads 1.916 V/V^2 against 1.934 in attempt 4, the sinks of attempt 5 included (fs bench). The tails' Vdsat rises by about 45 mV, so the least tail headroom falls from 108.5 to 84.8 mV (ss_cold); the fs bench's tail probe copies the new finger. The envelope stays at 666 MHz at ss_hot. Kept.
+  - The contributor tables of the final circuit give a root sum of 2.58% at ss_hot and 2.26% at tt (`make contributors`, its steps run with -j 3, schematic), against 2.92% and 2.50% before. M1 and M2 alone hold 2.25% at ss_hot, and the followers 0.85%; neither moves without fT or envelope, so sigma at ss_hot stays near the 2.5% target rather than under it in expectation. `make offset-yield` on the final circuit gives sigma 2.44% at ss_hot (95% interval 2.22 to 2.71%) and 2.33% at ff_hot (2.12 to 2.58%) on 200 samples of seed 7, with mean ± 3 sigma at -6.89/+7.76% and -6.85/+7.13% (doc/offset_yield.md, extracted core). The target is met on this draw, but neither the interval nor the contributor table puts sigma at ss_hot under 2.5% with confidence.
+
 ## Extracted core
 
 - **Headroom probes lost their devices.** Extraction renumbers the core's devices, so `@m.xdut.xcore.xtail1[vdsat]` fails on the extracted core. One finger of each tail and cascode is now copied in the bench, with its terminals following the core's nets through controlled sources, and the startup bench reads the bias current at the follower sink.
@@ -78,6 +86,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **The script refused the longer replica.** Each row took one finger width and one length, and the replica moved to L = 1.26 um. Rows now share only the finger width, and the replica stays in the squarer row, mirrored about M1 and M2's centre line.
 - **Uneven coupling of replica_drain to the main sources.** Its bus ran beside the source2 bus (2.0 fF against 0.4 fF to source1). The upper buses were reordered so that sum sits beside source2 (0.88 against 0.41 fF).
 - **Replica at the row ends, tried and left.** It saved about 4 fF on gp and gn, but put 21 fF on source3 and source4 instead of 15 fF, coupled more of the main sources into the replica and took 87 um^2 more.
+- **Tail row of its own finger width.** The tails went to 24.25/1.89 fingers at 1.5 IB (offset attempt 6), so each row now takes the finger width of its own devices, and the tail row is 24.25 um tall; the rows stack by their own widths. Bus heights and via2 counts follow each device's current in IB, which the device table now carries, since a tail finger no longer carries IB. The core measures 83.8 by 52.3 um (4387 um^2), against 82.0 by 36.7 um before.
 
 ## Behavioural model
 

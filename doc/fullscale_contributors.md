@@ -6,46 +6,46 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -3.29/mV | 3.61 |
-| MB | 0.54 mV | +5.05/mV | 2.73 |
-| regulator pair | 0.239 mV, 0.239 mV | -6.09/mV, +6.31/mV | 2.1 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.862/mV, -0.903/mV | 1.97 |
-| regulator loads | 0.331 mV, 0.331 mV | -4/mV, +4.1/mV | 1.9 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.95/mV, +2.87/mV | 1.35 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.898/mV, -2.66/mV, +1.82/mV | 1.09 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.91/mV, -1.92/mV | 0.755 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.23/%, +1.29/%, +1.29/%, +1.29/%, +1.29/% | 0.549 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.877/mV, +0.917/mV | 0.432 |
-| main tails | 0.332 mV, 0.332 mV | -0.834/mV, -0.874/mV | 0.401 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.05/mV, +0.05/mV | 0.385 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.97/%, -0.97/% | 0.23 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.092/mV, +0.034/mV | 0.21 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.045/mV, +0.047/mV | 0.196 |
-| 39 further groups, each under 1% of the total | | | 0.0702 |
+| MA | 1.1 mV | -2.82/mV | 3.09 |
+| MB | 0.54 mV | +4.31/mV | 2.33 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.864/mV, -0.921/mV | 2 |
+| regulator pair | 0.239 mV, 0.239 mV | -5.25/mV, +5.36/mV | 1.79 |
+| regulator loads | 0.331 mV, 0.331 mV | -3.43/mV, +3.49/mV | 1.62 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.52/mV, +2.44/mV | 1.15 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.768/mV, -2.27/mV, +1.55/mV | 0.935 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.63/mV, -1.63/mV | 0.644 |
+| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.11/%, +1.11/%, +1.11/%, +1.11/% | 0.469 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.892/mV, +0.948/mV | 0.443 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.043/mV, +0.042/mV | 0.327 |
+| PTAT resistor | 0.168 %, 0.168 % | -0.823/%, -0.823/% | 0.195 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.039/mV, +0.04/mV | 0.169 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.073/mV, +0.027/mV | 0.167 |
+| main tails | 0.131 mV, 0.131 mV | -0.705/mV, -0.752/mV | 0.135 |
+| 39 further groups, each under 1% of the total | | | 0.0673 |
 
-Root sum of squares: 6.07 mV.
-Sigma of the 30 mismatch samples: 5.44 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 5.29 mV.
+Sigma of the 30 mismatch samples: 4.83 mV (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -3.31/mV | 3.62 |
-| MB | 0.54 mV | +5.27/mV | 2.85 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.982/mV, -1.01/mV | 2.23 |
-| regulator pair | 0.239 mV, 0.239 mV | -6.36/mV, +6.33/mV | 2.14 |
-| regulator loads | 0.331 mV, 0.331 mV | -3.62/mV, +3.71/mV | 1.72 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.96/mV, +2.87/mV | 1.35 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.901/mV, -2.66/mV, +1.82/mV | 1.09 |
-| PTAT pair | 0.373 mV, 0.131 mV | +2.03/mV, -2.02/mV | 0.801 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -3.39/%, +1.29/%, +1.29/%, +1.29/%, +1.29/% | 0.554 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1.01/mV, +1.04/mV | 0.495 |
-| main tails | 0.332 mV, 0.332 mV | -0.936/mV, -0.966/mV | 0.447 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.041/mV, +0.042/mV | 0.32 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.112/mV, +0.044/mV | 0.266 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.867/%, -0.867/% | 0.206 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.036/mV, +0.038/mV | 0.158 |
-| 39 further groups, each under 1% of the total | | | 0.0592 |
+| MA | 1.1 mV | -2.68/mV | 2.93 |
+| MB | 0.54 mV | +4.27/mV | 2.31 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.958/mV, -0.992/mV | 2.18 |
+| regulator pair | 0.239 mV, 0.239 mV | -5.2/mV, +5.08/mV | 1.74 |
+| regulator loads | 0.331 mV, 0.331 mV | -2.96/mV, +3.01/mV | 1.4 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.4/mV, +2.33/mV | 1.09 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.732/mV, -2.17/mV, +1.48/mV | 0.891 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.65/mV, -1.65/mV | 0.651 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.993/mV, +1.03/mV | 0.486 |
+| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.05/%, +1.05/%, +1.05/%, +1.05/% | 0.451 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.034/mV, +0.034/mV | 0.262 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.071/mV, +0.028/mV | 0.169 |
+| PTAT resistor | 0.168 %, 0.168 % | -0.706/%, -0.706/% | 0.167 |
+| main tails | 0.131 mV, 0.131 mV | -0.778/mV, -0.806/mV | 0.147 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.03/mV, +0.031/mV | 0.13 |
+| 39 further groups, each under 1% of the total | | | 0.0549 |
 
-Root sum of squares: 6.2 mV.
-Sigma of the 30 mismatch samples: 5.61 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 5.17 mV.
+Sigma of the 30 mismatch samples: 4.75 mV (a sample sigma of 30 has a standard error of about 13%).

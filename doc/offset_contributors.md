@@ -6,36 +6,39 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -1.01/mV, -1.01/mV | 2.26 |
-| replica tails | 0.889 mV, 0.889 mV | +0.972/mV, +0.972/mV | 1.22 |
-| followers | 0.666 mV, 0.666 mV | +1.01/mV, -1.01/mV | 0.948 |
-| RL | 0.17 %, 0.17 % | +2.01/%, -2.04/% | 0.487 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +1/mV, +1/mV | 0.482 |
-| main tails | 0.332 mV, 0.332 mV | -0.986/mV, -0.986/mV | 0.463 |
-| follower sinks | 0.505 mV, 0.505 mV | -0.6/mV, +0.6/mV | 0.429 |
-| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.509/mV, +0.509/mV | 0.365 |
-| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.509/mV, -0.509/mV | 0.257 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.022/mV, +0.022/mV | 0.0743 |
-| 44 further groups, each under 1% of the total | | | 0.0552 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -1/mV, -1/mV | 2.25 |
+| followers | 0.666 mV, 0.666 mV | +0.907/mV, -0.907/mV | 0.853 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.998/mV, +0.998/mV | 0.481 |
+| RL | 0.161 %, 0.161 % | +2.03/%, -2.06/% | 0.466 |
+| replica tails | 0.349 mV, 0.349 mV | +0.806/mV, +0.806/mV | 0.397 |
+| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.502/mV, +0.502/mV | 0.361 |
+| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.504/mV, -0.504/mV | 0.254 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.494/mV, +0.493/mV | 0.188 |
+| main tails | 0.131 mV, 0.131 mV | -0.82/mV, -0.821/mV | 0.152 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0208/mV, +0.0208/mV | 0.0703 |
+| MA | 1.1 mV | -0.0335/mV | 0.0368 |
+| MB | 0.54 mV | +0.0572/mV | 0.0309 |
+| main cascodes | 0.885 mV, 0.885 mV | -0.0207/mV, -0.0207/mV | 0.0259 |
+| 41 further groups, each under 1% of the total | | | 0.0393 |
 
-Root sum of squares: 2.92 %.
-Sigma of the 30 mismatch samples: 2.69 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.58 %.
+Sigma of the 30 mismatch samples: 2.17 % (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.874/mV, -0.874/mV | 1.95 |
-| replica tails | 0.889 mV, 0.889 mV | +0.832/mV, +0.832/mV | 1.05 |
-| followers | 0.666 mV, 0.666 mV | +0.82/mV, -0.82/mV | 0.772 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.866/mV, +0.866/mV | 0.417 |
-| RL | 0.17 %, 0.17 % | +1.67/%, -1.7/% | 0.406 |
-| main tails | 0.332 mV, 0.332 mV | -0.84/mV, -0.84/mV | 0.395 |
-| follower sinks | 0.505 mV, 0.505 mV | -0.466/mV, +0.466/mV | 0.333 |
-| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.44/mV, +0.44/mV | 0.316 |
-| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.44/mV, -0.44/mV | 0.222 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0192/mV, +0.0192/mV | 0.0648 |
-| 44 further groups, each under 1% of the total | | | 0.0273 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.887/mV, -0.887/mV | 1.98 |
+| followers | 0.666 mV, 0.666 mV | +0.765/mV, -0.765/mV | 0.72 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.88/mV, +0.88/mV | 0.424 |
+| RL | 0.162 %, 0.162 % | +1.7/%, -1.73/% | 0.391 |
+| replica tails | 0.349 mV, 0.349 mV | +0.709/mV, +0.709/mV | 0.35 |
+| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.446/mV, +0.446/mV | 0.32 |
+| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.446/mV, -0.446/mV | 0.225 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.402/mV, +0.402/mV | 0.153 |
+| main tails | 0.131 mV, 0.131 mV | -0.717/mV, -0.717/mV | 0.133 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0165/mV, +0.0165/mV | 0.0557 |
+| 44 further groups, each under 1% of the total | | | 0.0257 |
 
-Root sum of squares: 2.5 %.
-Sigma of the 30 mismatch samples: 2.31 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.26 %.
+Sigma of the 30 mismatch samples: 1.9 % (a sample sigma of 30 has a standard error of about 13%).
