@@ -94,11 +94,12 @@ layout_plot: layout
 # CONTRIBUTORS
 # Outside CI: every device's threshold stepped by 1 mV (passives by 1%) at tt and ss_hot, and the
 # 30-sample offset run, into doc/offset_contributors.md and doc/fullscale_contributors.md.
+CONTRIBUTORS_JOBS ?= 3
 contributors: build/requirements.done
 	mkdir -p build/contributors
 	python3 scripts/contributors.py devices > build/contributors/devices.inc
-	signoff sim sweeps/contributors.toml contributors --out build/contributors/steps --at step_index=$$(python3 scripts/contributors.py indices build/contributors/devices.inc)
-	signoff sim $(CONFIG) offset --corner tt,ss_hot --schematic --out build/contributors/samples
+	signoff sim sweeps/contributors.toml contributors -j $(CONTRIBUTORS_JOBS) --out build/contributors/steps --at step_index=$$(python3 scripts/contributors.py indices build/contributors/devices.inc)
+	signoff sim $(CONFIG) offset --corner tt,ss_hot --schematic -j $(CONTRIBUTORS_JOBS) --out build/contributors/samples
 	python3 scripts/contributors.py tables build/contributors/steps build/contributors/samples doc/offset_contributors.md doc/fullscale_contributors.md
 
 # DATASHEET
