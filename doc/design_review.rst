@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), and the third those of a review of the first circuit and the amended plan (CR). A case is closed only by the test or run named in its row. Runs are named as in the README.
+The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), the third those of a review of the first circuit and the amended plan (CR), the fourth those of a review of the drawn core, the model and the datasheet (LR), and the fifth those of a reading of the plan amended after it (AR). A case is closed only by the test or run named in its row; a case whose part is not built yet stays open, and its part stands in signoff/pending. Runs are named as in the README.
 
 First round
 -----------
@@ -166,3 +166,104 @@ Review of the first circuit
      - a fault that cannot be caught
      - The planted layout fault drops a gate contact in the layout script.
      - [[fault]] in signoff/lsq_core.toml, tests/faults/dropped_contact.patch, which LVS must catch.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - LR-1
+     - The core is mirror-symmetric but not in common centroid: the shifters' and replica pairs' finger centroids sit apart, the cascodes are not interleaved, and the squarer row has diffusion breaks without dummies. A bow in threshold across the row gives about +1.1% of offset in the squarer row and -0.6% in the tail row.
+     - misses the layout the specification asks for; loses offset margin
+     - Open. The redraw puts each matched set on one centroid with sensitivity-weighted first and second moments at zero per row and axis, and dummies at every island end.
+     - The placement test of the redraw (open, in signoff/pending).
+   * - LR-2
+     - With wire resistance extracted the core's standing current reads 0.96 to 1.39% of 2IB against the 1% row, because the source buses are sized for current alone and fed from one end.
+     - voids the standing-current row once wires have resistance
+     - Open. The redraw sizes the buses for under 0.1 mV of drop and feeds them from both ends.
+     - ``make core-rc``, outside CI (open, in signoff/pending).
+   * - LR-3
+     - Nothing checks the placement, and a swapped finger passes LVS.
+     - voids the matching claim
+     - Open, with LR-1.
+     - The placement test and its planted swapped-finger patch (open, in signoff/pending).
+   * - LR-4
+     - Offset sigma was 2.93% at ss_hot on 100 samples of a seed that CI does not use, so about one draw in six would miss the offset row there.
+     - loses margin on offset_3sigma
+     - n stays 20 (AR-1). Main and replica tails now share one long finger (24.25/1.89, 14 and 2 fingers at 1.5 IB), so the replica copies the main tails at every corner while each tail finger has 8.5 times the unit's area; the follower sinks went to 151 um². Six attempts are recorded in doc/design_notes.md.
+     - ``make offset-yield``, 200 samples at ss_hot and ff_hot on seed 7, recorded in doc/offset_yield.md: sigma 2.44% (95% interval 2.22 to 2.71%) at ss_hot and 2.33% (2.12 to 2.58%) at ff_hot; offset_3sigma row, 30 samples at five corners in CI, whose locked draw misses at ss_hot, ss_cold and ff_hot (+11.13% worst, a wide draw of M1 and M2) and stands in signoff/pending; core bench row standing_current.
+   * - LR-5
+     - The fast-cold corner was never run, although it draws the most current (4.41 mA) and holds the least vr-loop margin (62.8 deg).
+     - misstates the datasheet; hides the least vr-loop margin
+     - ff_cold (ff, 1.98 V, -40 C, res and cap low) is a fifth corner of every row, of the offset and full-scale samples and of the drawn core's configuration. The regulator's compensation went from 7 to 9.5 pF.
+     - Every row at five corners in CI; vr_loop_margin row (65 deg at every corner, least 68.2 deg at ff_cold); supply current at every corner in the datasheet (most 4.30 mA at ff_cold).
+   * - LR-6
+     - The startup bench held vref up before the supply, which hides the order of a reference on the same supply.
+     - hides a start-up order
+     - vref follows vdd up to a 1.2 V clamp behind 100 ohm in the startup bench, and a second transient in the same deck brings vref up 5 us after the supply.
+     - bias_settle row (worst 0.35% at ss_cold) and bias_settle_late row (error 2 us after vref settles, worst 0.013% at ss_cold), both failing on a dead operating point, at every corner.
+   * - LR-7
+     - The vr shunt was in triode: Vds 78.6 mV against Vdsat 98 mV at ss_cold, and worse at the hot corners once measured. No row covered it, MA, MB or the mirror.
+     - loses margin on the vr loop
+     - The shunt is 224/0.25 in weak inversion, where the kit's Vdsat stops near 2Ut.
+     - Loop bench rows shunt_headroom, ma_headroom, mb_headroom, mirror_headroom and mirror_cascode_headroom at every corner (least shunt margin 26.0 mV at ss_hot).
+   * - LR-8
+     - The output common mode, the output resistance and the supply rejection were not stated, and the benches load the outputs with a bare 100 fF.
+     - unmeasured interface
+     - A bench of its own (benches/interface.sp in sweeps/interface.toml) gives them at every corner.
+     - ``make datasheet``: output common mode, output resistance, the largest load for 500 MHz, supply rejection at 1 and 100 MHz at zero input and half of full scale, and vref's current, per corner in doc/datasheet.md.
+   * - LR-9
+     - swing_tt read 100.9 mV against 100 mV.
+     - loses margin on swing_tt
+     - RL went from 1.85 to 2.0 kohm, and the replica's drop with it.
+     - swing_margin row (105 mV at tt, 107.8 mV) and envelope_margin row (600 MHz at every corner, least 666 MHz at ss_hot).
+   * - LR-10
+     - The model's full scale read up to 8.7% under the fs bench's, so its 80% two-tone point was not the transistors'.
+     - loses the model's second figure
+     - See AR-5.
+     - model_fullscale row (at most 5% at every corner, worst 1.62% at ss_cold).
+
+Reading of the amended plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - AR-1
+     - A smaller shifter ratio for offset loses 6 to 9% of K and the swing row, and cuts M1 and M2's share of offset by only 7%.
+     - breaks swing_tt; misses the offset target
+     - n stays 20; the offset levers were the tails, the sinks and the followers (LR-4).
+     - swing_tt and swing_margin rows at tt; ``make offset-yield``.
+   * - AR-2
+     - A placement test on equal second moments of main and replica units pairs the wrong devices; the bow cancels only unit against its own shifter and main tails against replica tails.
+     - voids the placement test
+     - Open, with LR-1: per row and axis the sensitivity-weighted moments of the contributor table vanish.
+     - The placement test and its swapped-finger patch (open, in signoff/pending).
+   * - AR-3
+     - CI extracts capacitance only, so a bus that breaks the IR-drop rule passes CI, and the drawn core's configuration lacked ff_cold.
+     - a regression can land
+     - signoff/lsq_core.toml runs the five corners. ``make core-rc`` comes with the redraw's buses.
+     - standing_current row at five corners in CI (worst 0.24% at ss_hot); ``make core-rc`` (open, in signoff/pending).
+   * - AR-4
+     - The planned leaf rows of the output pair and lsq_input could not fail on the leaf alone.
+     - rows that cannot fail
+     - Open: the output leaf holds its pole against 1.3 GHz with its extracted summing node, and lsq_input its loss into the core's extracted gate load.
+     - Each leaf's configuration, with its drawing (open, in signoff/pending).
+   * - AR-5
+     - The model's static law came from a DC gate split while the unit's fT (2.8 GHz) lies below the 3.5 GHz tone, so the 0.4 to 8.7% gap could not close.
+     - LR-10's fix could not close it
+     - The model bench fits b and c to the fs bench's own 3.5 GHz staircase read at the core's gates, and takes the transistors' full scale from the same run.
+     - model_fullscale row (worst 1.62% at ss_cold), model_gain row (worst 0.36% at ss_hot), and model_range row, which the planted narrow-shifter fault must fail.

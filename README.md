@@ -22,62 +22,89 @@ The squarer is the MOS square-law cell with threshold-cancelling shifters. Each 
 | Port | Direction | Meaning |
 |---|---|---|
 | inp, inn | in | RF input, driven from 50 ohm per side, AC-coupled inside |
-| outp, outn | out | envelope output, outp - outn rises with input power; 100 fF load each |
-| vref | in | 1.2 V reference, through 100 ohm in the benches |
+| outp, outn | out | envelope output, outp - outn rises with input power; 100 fF load each in the benches |
+| vref | in | 1.2 V reference, through 100 ohm in the benches; draws 2.25 to 3.12 uA |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq_bias, lsq_ota, lsq_ptat, and `leesquare.sp`, which only wires them. lsq_core is drawn by `scripts/layout_core.py` (gdstk), in common centroid, and every bench simulates it extracted from that layout.
+One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq_bias, lsq_ota, lsq_ptat, and `leesquare.sp`, which only wires them. lsq_core is drawn by `scripts/layout_core.py` (gdstk), mirror-symmetric about M1 and M2 (its common-centroid redraw is still to come), and every bench of the sign-off simulates it extracted from that layout. The runs that are not on the extracted core say so: the contributor steps, the quasi-static and segmented runs of `make nqs`, and the bias sweep of `make sweeps` use the schematic core.
 
 ![lsq_core](doc/lsq_core.png)
 
-## Model
-
-The behavioural model (model/model.py) takes v, the differential voltage at the input pins, through T(f), the units' gate-source drive per volt at the pins over that of a DC gate split, into the static law y = a + l·u + b·u² + c·u⁴ of the output against a gate split u, and then through the output's two-pole envelope response. It also holds the source-to-pin response, the output noise from .noise at zero input and at full scale, and for each device side of the squarer and output stage its threshold σ with the output DC and linear term that a millivolt moves; a model sample draws these, which gives the offset and the mismatch-driven linear term. One command bench, model/bench.py (bench `model`), fits all of it from block simulations of the same netlist at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs one whole-circuit tone at 3.5 GHz as the transistors' reference, and prints gain_err_pct and spur_dbc. Long records run on the model (`make model-sweeps`, doc/model_sweeps.md).
-
 ## Results
 
-All figures come from one run, the CI run of 2026-12-21 (`.ci/run` on a clean clone of the commit "Replica pairs at four times the unit's length (offset attempt 2, attempt 3 recorded); datasheet, model sweeps, contributor, crossing and sweep records on the new core", 13 min 9 s on 8 cores), which calls `signoff run signoff/leesquare.toml` and `signoff run signoff/lsq_core.toml`; both end SIGNOFF PASS. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
+All figures come from the datasheet runs of 2026-12-21 (`make datasheet DATASHEET_JOBS=8` on the commit that this README is part of), whose benches, corners and seeds are those of `signoff run signoff/leesquare.toml`. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| swing_tt: output change, 3.5 GHz tone at 250 mV peak | at least 100 mV | 100.9 mV | 100.9 mV | tt | met |
-| envelope_bw: envelope -3 dB bandwidth | at least 500 MHz | 896 MHz | 714 MHz | ss_hot | met |
-| fs_range: full-scale input range, peak differential | 200 to 300 mV | 252.1 mV | 232.6 mV | ss_cold | met |
-| flatness: conversion against 3.5 GHz, 3.1 to 4.8 GHz | at most 3 dB | 0.60 dB | 0.61 dB | ss_cold | met |
-| twotone_spur: 100 MHz tone over 200 MHz spur at 80% of full scale | at least 30 dB | 35.4 dB | 35.4 dB | tt | met |
-| offset_3sigma: output DC at zero input over the sample's own full-scale output, 30 samples at every corner | within ±10% | mean -0.17%, σ 2.59% | -9.22% | ss_hot, mean - 3σ | met |
-| snr: 500 MHz bandwidth, from .noise | at least 40 dB | 56.4 dB | 54.0 dB | ss_hot | met |
-| bias_settle: bias error 2 us after a 10 us ramp | at most 5% | 0.20% | 0.39% | ss_cold | met |
-| supply_current: at 1.8 V, typical | at most 3.6 mA | 3.375 mA | 3.375 mA | tt | met |
-| bias_loop_pm: phase margin of the bias loop | at least 60 deg | 89.1 deg | 86.8 deg | ff_hot | met |
-| model_gain: model against transistors, conversion gain at 3.5 GHz | at most 10% | 4.27% | 5.42% | ss_hot | met |
-| model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.63 dB | ff_hot | unmet, printed |
+| swing_tt: output change, 3.5 GHz tone at 250 mV peak | at least 100 mV | 107.8 mV | 107.8 mV | tt | met |
+| envelope_bw: envelope -3 dB bandwidth | at least 500 MHz | 842 MHz | 666 MHz | ss_hot | met |
+| fs_range: full-scale input range, peak differential | 200 to 300 mV | 252.2 mV | 233.3 mV | ss_cold | met |
+| flatness: conversion against 3.5 GHz, 3.1 to 4.8 GHz | at most 3 dB | 0.58 dB | 0.61 dB | ss_cold | met |
+| twotone_spur: 100 MHz tone over 200 MHz spur at 80% of full scale | at least 30 dB | 35.4 dB | 35.3 dB | ff_cold | met |
+| offset_3sigma: output DC at zero input over the sample's own full-scale output, 30 samples at every corner | within ±10% | mean +0.29%, σ 3.10% | +11.13% | ss_hot, mean + 3σ | unmet on the locked draw, pending |
+| snr: 500 MHz bandwidth, from .noise | at least 40 dB | 57.0 dB | 54.8 dB | ff_hot | met |
+| bias_settle: bias error 2 us after a 10 us ramp | at most 5% | 0.14% | 0.35% | ss_cold | met |
+| supply_current: at 1.8 V, typical | at most 3.6 mA | 3.373 mA | 3.373 mA | tt | met |
+| bias_loop_pm: phase margin of the bias loop | at least 60 deg | 85.9 deg | 82.2 deg | ff_hot | met |
+| model_gain: model against transistors, conversion gain at 3.5 GHz | at most 10% | 0.02% | 0.36% | ss_hot | met |
+| model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.58 dB | ff_cold | unmet, printed |
 
-The offset's σ is 2.59, 2.62, 3.03 and 2.79% at tt, ss_cold, ss_hot and ff_hot, against contributor root sums of 2.50% (tt) and 2.92% (ss_hot) on the schematic (doc/offset_contributors.md). The row is met on the locked draw but stays marginal in expectation: other seeds at ss_hot reach -10.4 to +11.6% (doc/design_notes.md, Offset and its measurement). The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic.
+The offset row misses on its locked draw at ss_hot (+11.13%), ss_cold (+10.42%) and ff_hot (+10.28%), and is met at tt (+9.60%) and ff_cold (+9.41%). 200 samples at ss_hot on another seed give σ 2.44% (95% interval 2.22 to 2.71%) and -6.89 to +7.76% at 3σ, and 2.33% at ff_hot (doc/offset_yield.md, `make offset-yield`). The locked draw is a wide one of M1 and M2, whose area costs fT or current (doc/design_notes.md, Offset and its measurement), so the row stands in signoff/pending. The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic.
 
 Rows of our own, from the design reviews:
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| fs_typical: full scale at tt | 243.75 to 256.25 mV | 252.1 mV | 252.1 mV | tt | met |
-| fs_spread: full scale at every corner | 205 to 292.5 mV | 252.1 mV | 232.6 mV | ss_cold | met |
-| fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 252.1 mV | 232.6 mV | ss_cold | met |
-| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | σ 5.2 mV | 221.4 mV | ss_cold, sample 2 | met |
-| flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 1.82 dB | 1.98 dB | ss_hot | met |
-| harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 29.6 dB | 27.8 dB | ff_hot | met |
-| supply_margin: supply current at tt | at most 3.42 mA | 3.375 mA | 3.375 mA | tt | met |
-| vr_loop_pm: phase margin of the vr stage | at least 60 deg | 69.5 deg | 67.3 deg | ff_hot | met |
-| vr_feedback: MB's current times the vr stage's resistance, over vr | at most 5% | 0.0036% | 0.0046% | ss_hot | met |
+| swing_margin: swing at tt | at least 105 mV | 107.8 mV | 107.8 mV | tt | met |
+| envelope_margin: envelope at every corner | at least 600 MHz | 842 MHz | 666 MHz | ss_hot | met |
+| fs_typical: full scale at tt | 243.75 to 256.25 mV | 252.2 mV | 252.2 mV | tt | met |
+| fs_spread: full scale at every corner | 205 to 292.5 mV | 252.2 mV | 233.3 mV | ss_cold | met |
+| fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 252.2 mV | 233.3 mV | ss_cold | met |
+| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | σ 5.8 mV | 223.5 mV | ss_cold, sample 2 | met |
+| flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 1.85 dB | 1.97 dB | ss_hot | met |
+| harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 31.1 dB | 27.4 dB | ff_cold | met |
+| supply_margin: supply current at tt | at most 3.42 mA | 3.373 mA | 3.373 mA | tt | met |
+| vr_loop_pm, vr_loop_margin: phase margin of the vr stage | at least 60, 65 deg | 74.3 deg | 68.2 deg | ff_cold | met |
+| vr_feedback: MB's current times the vr stage's resistance, over vr | at most 5% | 0.0019% | 0.0027% | ss_hot | met |
 | ota_headroom, ota_tail_headroom: bias OTA Vds - Vdsat | at least 0 mV | 341, 399 mV | 206, 353 mV | ss_cold, ss_hot | met |
-| tail_headroom: squarer tails and cascodes at full scale | at least 0 mV | 141 mV | 109 mV | ss_hot | met |
-| sink_headroom: follower sinks at full scale | at least 0 mV | 445 mV | 176 mV | ss_cold | met |
-| model_spur_floor: two-tone spur from the model | at least 30 dB | 35.65 dB | 35.63 dB | ff_hot | met |
+| shunt_headroom: vr shunt Vds - Vdsat | at least 0 mV | 30.5 mV | 26.0 mV | ss_hot | met |
+| ma_headroom, mb_headroom: bias pair Vds - Vdsat | at least 0 mV | 406, 388 mV | 139, 119 mV | ss_cold | met |
+| mirror_headroom, mirror_cascode_headroom: bias pair's PMOS mirror and cascodes | at least 0 mV | 233, 662 mV | 116, 399 mV | ss_cold, ff_hot | met |
+| bias_settle_late: bias error 2 us after a reference that settles 5 us after the supply | at most 5% | 0.0006% | 0.013% | ss_cold | met |
+| tail_headroom: squarer tails and cascodes at full scale | at least 0 mV | 96 mV | 85 mV | ss_cold | met |
+| sink_headroom: follower sinks at full scale | at least 0 mV | 404 mV | 127 mV | ss_cold | met |
+| model_spur_floor: two-tone spur from the model | at least 30 dB | 35.65 dB | 35.58 dB | ff_cold | met |
+| model_fullscale: the model's full scale against the transistors' | at most 5% | 0.86% | 1.62% | ss_cold | met |
+| model_range: the model's own full scale | 200 to 300 mV | 249.9 mV | 229.5 mV | ss_cold | met |
 
-The drawn core alone (signoff/lsq_core.toml, same run) ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic, an LVS match, C extraction, and the dropped-contact fault caught by LVS. Its row standing_current (|I(sum) - I(ref)| over 2IB at zero input, at most 1%) reads 0.051% at tt and 0.168% at ss_hot, and the core measures 82.0 by 36.7 um (3009 um²). The leesquare configuration's two faults are caught: a PTAT start-up load with its gate on vdd fails bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) fail model_gain, at 18.3% at ss_hot.
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - I(ref)| over 2IB at zero input, at most 1%) reads at most 0.24% (ss_hot), and the core measures 83.8 by 52.3 um (4387 um²). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 415 mV.
 
-Other figures, each from the run that its document names: full scale over -40 to 85 C at tt (doc/sweeps.md and the datasheet); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md); fs and flat with a segmented channel (doc/nqs.md); supply current at every corner, 2.80 to 3.97 mA, and K and full-scale output per corner (doc/datasheet.md). The model's 40-point two-tone sweep runs about 1700 times faster than one transistor two-tone run (doc/model_sweeps.md). The unit device's fT is 2.8 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
+Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), where full scale reads 227.0 mV at ff_cold_res_high against fs_corners' 230 mV, a case that stands in signoff/pending; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The model's 40-point two-tone sweep runs about 1600 times faster than one transistor two-tone run, after about 30 s of fitting once a corner (doc/model_sweeps.md). The unit device's fT is 2.8 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
-`signoff/pending` is empty: every row is met, and the stretch row model_spur is printed unmet.
+signoff/pending lists the offset row's locked draw, the crossing above, and the parts not built yet: the core's common-centroid redraw with its placement test, swapped-finger fault and RC record, the sleep mode, and the drawing of the other leaves.
+
+## Hook-up
+
+The outputs are low-impedance followers behind an RC low-pass. Per corner, from the interface bench (`make datasheet`, extracted core):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Output common mode, zero input (mV) | 734 | 464 | 594 | 970 | 853 |
+| Output resistance per output (ohm) | 629 | 586 | 760 | 653 | 491 |
+| Largest load per output for a 500 MHz envelope (fF) | 389 | 382 | 254 | 406 | 585 |
+| Conversion gain K at the pins, 3.5 GHz (V/V²) | 1.916 | 2.936 | 1.643 | 1.379 | 2.501 |
+| Full-scale output, 0.9·K·FS² (mV) | 109.7 | 143.8 | 91.6 | 80.9 | 126.3 |
+| Supply current, 250 mV tone (mA) | 3.373 | 4.015 | 2.876 | 3.075 | 4.298 |
+| vref current (uA) | 2.61 | 2.42 | 2.25 | 2.90 | 3.12 |
+
+- The next stage sees each output as about 0.5 to 0.76 kohm at a common mode of 0.46 to 0.97 V, so it must take that range at its input. Loads up to 254 fF per output keep the envelope at 500 MHz at every corner.
+- K spreads by 2.1 times over the corners (1.38 V/V² at ff_hot to 2.94 at ss_cold) and the full-scale output by 1.78 times (80.9 to 143.8 mV), so a detection threshold set in volts at the output stands at a share of full scale that moves by as much.
+- The output's rejection of a vdd ripple is 43 to 62 dB at 1 MHz and 31 to 46 dB at 100 MHz at zero input; the datasheet gives it at half of full scale too.
+- vref draws 2.25 to 3.12 uA into the vr divider; the benches feed it from 1.2 V through 100 ohm, and the startup bench raises it with vdd and also 5 us after vdd.
+
+## Model
+
+The behavioural model (model/model.py) takes v, the differential voltage at the input pins, through T(f), the units' gate-source drive per volt at the pins over that of a DC gate split, into the law y = a + l·u + b·u² + c·u⁴ of the output against a gate split u, and then through the output's two-pole envelope response. a and l come from a small DC gate split; b and c are fitted to the fs bench's own 3.5 GHz staircase read at the core's gates, because the unit's fT lies below the tone and a DC law read full scale up to 8.7% low (the design review, LR-10 and AR-5). The model also holds the source-to-pin response, the output noise from .noise at zero input and at full scale, and for each device side of the squarer and output stage its threshold σ with the output DC and linear term that a millivolt moves; a model sample draws these, which gives the offset and the mismatch-driven linear term. One command bench, model/bench.py (bench `model`), fits all of it from block simulations of the same netlist at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs one whole-circuit tone at 3.5 GHz as the transistors' reference, and prints gain_err_pct, spur_dbc, the model's and the transistors' full scale and fs_err_pct. It takes about 30 s a corner. Long records run on the model (`make model-sweeps`, doc/model_sweeps.md).
 
 ## Use
 
@@ -98,9 +125,10 @@ Other targets, outside CI, each recording its results in doc/:
 | `make crossings` | loop, startup, fs and envelope at each crossing of the specification's ranges, into doc/crossings.md |
 | `make nqs` | fs and flat with M1 to M4 in three series channel segments, beside the same runs quasi-static, into doc/nqs.md |
 | `make contributors` | every device's threshold (or passive) stepped at tt and ss_hot, against the 30-sample σ, into doc/offset_contributors.md and doc/fullscale_contributors.md |
-| `make model-sweeps` | the model bench at the four corners, then on the model a 40-point two-tone power sweep, conversion over 3.1 to 4.8 GHz and a 1000-sample offset histogram, into doc/model_sweeps.md |
+| `make model-sweeps` | the model bench at the five corners, then on the model a 40-point two-tone power sweep, conversion over 3.1 to 4.8 GHz and a 1000-sample offset histogram, into doc/model_sweeps.md |
 | `make model-speed` | the model's 40-point sweep against one transistor two-tone run at tt, timed in one run, into doc/model_sweeps.md |
-| `make datasheet` | every bench and the model at the four corners, the 30-sample offset run and full scale over temperature, then doc/datasheet.md and its plots |
+| `make datasheet` | every bench, the model and the interface bench at the five corners, the 30-sample offset run and full scale over temperature, then doc/datasheet.md and its plots |
+| `make offset-yield` | the offset bench on 200 samples at ss_hot and ff_hot on seed 7, which CI does not use, into doc/offset_yield.md with σ's 95% interval |
 
 The project needs these tools, which this kind of machine provides: ngspice (45), Magic, netgen and KLayout (for signoff's DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt (gdstk draws the layout), and `signoff`, the project's sign-off command. Only signoff's last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints.
 
@@ -111,9 +139,9 @@ The project needs these tools, which this kind of machine provides: ngspice (45)
 | cells/ | the SPICE subcircuits, each size with its reason |
 | benches/ | one ngspice deck a bench, plus the shared front end, full-scale search and headroom probes |
 | model/ | the behavioural model (model.py), its command bench (bench.py) and its long sweeps (sweeps.py) |
-| scripts/ | the measurement script (DFT and bandwidth), the layout script and its plot, the sizing tables, the contributor steps, the datasheet generator, the collation of outside-CI runs |
+| scripts/ | the measurement script (DFT and bandwidth), the layout script and its plot, the sizing tables, the contributor steps, the offset-yield record, the datasheet generator, the collation of outside-CI runs |
 | sizing/ | the sizing deck |
-| sweeps/ | decks and configurations for the runs outside CI (bias sweep, crossings, segmented channel, contributors) |
+| sweeps/ | decks and configurations for the runs outside CI (bias sweep, crossings, segmented channel, contributors, the output interface) |
 | signoff/ | the two configurations (leesquare.toml for the whole circuit, lsq_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds the inputs we wrote, tests/faults the planted faults |
 | doc/ | design review, design notes, generated records and plots |
@@ -124,11 +152,12 @@ The project needs these tools, which this kind of machine provides: ngspice (45)
 |---|---|
 | doc/datasheet.md | generated by `make datasheet` (scripts/datasheet.py): pins, operating conditions, electrical characteristics over the corners, plots |
 | doc/model_sweeps.md | generated by `make model-sweeps` and `make model-speed` (model/sweeps.py) |
-| doc/design_review.rst | the faults found in the plan and in the first circuit, with the fix and the test or run that covers each |
+| doc/design_review.rst | the faults found in the plan, the circuit, the drawn core and the model, with the fix and the test or run that covers each |
 | doc/design_notes.md | each design failure met, with its cause and fix |
 | doc/sweeps.md | generated by `make sweeps` (scripts/sweeps.py): bias and full scale over temperature |
 | doc/crossings.md | generated by `make crossings` (scripts/runs_table.py) |
 | doc/nqs.md | generated by `make nqs` (scripts/runs_table.py, scripts/segment_core.py) |
 | doc/offset_contributors.md, doc/fullscale_contributors.md | generated by `make contributors` (scripts/contributors.py) |
+| doc/offset_yield.md | generated by `make offset-yield` (scripts/offset_yield.py): offset σ on 200 samples at ss_hot and ff_hot |
 | doc/sizing.png | generated by `make tables` (scripts/sizing_tables.py): gm/ID and fT of the kit's devices |
 | doc/lsq_core.png | generated by `make layout_plot` (scripts/layout_png.py): the drawn core |

@@ -6,15 +6,23 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ff_cold_res_high | ff_hot_low_supply_res_high | ff_hot_low_supply_res_low | ss_cold_high_supply | ss_cold_res_low | ss_hot_res_low |
 |---|---|---|---|---|---|---|---|
-| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 875.22 MHz | 729.9 MHz | 946.19 MHz | 867.6 MHz | 1105.8 MHz | 920.1 MHz |
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
-| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.19704 % | 0.20257 % | 0.070901 % | 0.21019 % | 0.12551 % | 0.087058 % |
-| Phase margin of the constant-overdrive bias loop | at least 60 | 91.733 deg | 88.891 deg | 87.382 deg | 91.427 deg | 89.495 deg | 86.777 deg |
-| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
-| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 233.16 mV | 242.04 mV | 250.64 mV | 235.62 mV | 242.25 mV | 251.28 mV |
-| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 67.645 deg | 74.638 deg | 70.579 deg | 67.628 deg | 66.832 deg | 70.652 deg |
-| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0030596 % | 0.0049238 % | 0.0046979 % | 0.0029604 % | 0.0031405 % | 0.0043217 % |
-| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 449.42 mV | 114.61 mV | 116.95 mV | 560.87 mV | 207.82 mV | 228.01 mV |
-| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 481.46 mV | 480.64 mV | 448.06 mV | 349.16 mV | 351.18 mV | 321.37 mV |
-| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 153.05 mV | 114.7 mV | 114.45 mV | 155.63 mV | 113.22 mV | 106.43 mV |
-| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 466.43 mV | 325.5 mV | 388.29 mV | 463.67 mV | 257.55 mV | 375 mV |
+| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 826.86 MHz | 679.73 MHz | 881.67 MHz | 819.24 MHz | 1039.8 MHz | 858.02 MHz |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 227.01 mV | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
+| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.196 % | 0.21701 % | 0.072946 % | 0.20895 % | 0.12686 % | 0.08906 % |
+| Phase margin of the constant-overdrive bias loop | at least 60 | 89.189 deg | 86.442 deg | 84.034 deg | 88.681 deg | 87.153 deg | 83.102 deg |
+| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 227.01 mV | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
+| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | **227.01 mV, missed on the schematic** | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
+| Envelope -3 dB bandwidth at every corner, 20% over the specification's 500 MHz | at least 600 | 826.86 MHz | 679.73 MHz | 881.67 MHz | 819.24 MHz | 1039.8 MHz | 858.02 MHz |
+| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 72.346 deg | 78.545 deg | 75.22 deg | 72.381 deg | 72.229 deg | 75.326 deg |
+| Phase margin of the vr loops, 65 deg at every corner, fast-cold included (LR-5, LR-7) | at least 65 | 72.346 deg | 78.545 deg | 75.22 deg | 72.381 deg | 72.229 deg | 75.326 deg |
+| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0015411 % | 0.0029831 % | 0.002837 % | 0.0014755 % | 0.0016079 % | 0.0025341 % |
+| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 449.43 mV | 114.65 mV | 116.99 mV | 560.89 mV | 207.83 mV | 228.05 mV |
+| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 481.45 mV | 480.63 mV | 448.05 mV | 349.15 mV | 351.17 mV | 321.35 mV |
+| Vds - Vdsat of the vr shunt, whose drain is vr (LR-7) | at least 0 | 36.071 mV | 26.295 mV | 26.225 mV | 35.46 mV | 35.031 mV | 25.873 mV |
+| Vds - Vdsat of MA, the bias pair's two-unit side (LR-7) | at least 0 | 506.84 mV | 313.96 mV | 313.34 mV | 489.69 mV | 137.92 mV | 296.8 mV |
+| Vds - Vdsat of MB, the bias pair's eight-unit side (LR-7) | at least 0 | 486.2 mV | 298.69 mV | 296.73 mV | 468.78 mV | 117.79 mV | 278.87 mV |
+| Least Vds - Vdsat of the bias pair's PMOS mirror (LR-7) | at least 0 | 187.23 mV | 218.45 mV | 276.16 mV | 176.35 mV | 161.63 mV | 263.62 mV |
+| Least Vds - Vdsat of the PMOS mirror's cascodes (LR-7) | at least 0 | 825.32 mV | 535.17 mV | 477.62 mV | 874.49 mV | 890.93 mV | 531.13 mV |
+| Bias error 2 us after a reference that settles 5 us after a 10 us supply ramp (LR-6) | at most 5 | 0.00036138 % | 0.03155 % | 0.0011647 % | 0.00034825 % | 0.011299 % | 0.0015379 % |
+| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 113.94 mV | 67.715 mV | 67.508 mV | 114.32 mV | 84.325 mV | 87.715 mV |
+| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 433.7 mV | 286.17 mV | 353.17 mV | 412.88 mV | 214.22 mV | 330.06 mV |

@@ -47,6 +47,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - Attempt 1: the bottom of the vr divider in n+ diffusion gives vr a slope of +0.9e-3 per C. Full scale at tt became 253, 259 and 242 mV at -40, 27 and 85 C instead of 274, 247 and 208 mV, but the diffusion and poly resistor corners do not track, so the corners spread from 210 to 291 mV. We went back to the all-poly divider.
   - Attempt 2a: a PTAT current from lsq_ptat into the divider tap, about a third of vr at 27 C. Full scale at tt became 237.4, 241.8, 244.8, 243.1 and 235.1 mV at -40, -10, 27, 55 and 85 C, and the corners sat 5.7% (ss_cold), 6.4% (ss_hot) and 2.7% (ff_hot) under tt (scratch fs runs with the two-level search, nominal). Temperature was answered, but mismatch still spread full scale by about 5% sigma.
   - Attempt 2b: 2a plus the contributor steps below. MA and MB became two and eight units, the regulator pair a pfet_01v8 pair of 600 um^2 with nfet_01v8 loads, the mirror 160/2, and the divider's bottom four strips. All 120 samples lie within 225 to 271 mV, with sigma 2.0 to 2.6% of full scale (seed 1), and the corners within -5.2 to +1.2% of tt (`signoff sim signoff/leesquare.toml fs --corner C -j 2`, schematic).
+- **Full scale under fs_corners at the ff_cold_res_high crossing.** With RL at 2.0 kohm and the long tails, full scale reads 227.0 mV at ff, 1.98 V, -40 C with res high, against 230 mV (233.2 mV on the circuit before; `make crossings`, extracted core). fs_range and fs_spread hold there, and the locked corners keep 233.3 mV or more. The crossing stands in signoff/pending; moving RL back costs the swing margin, and a shift of vr moves the typical with it.
 
 ## Offset and its measurement
 
@@ -70,6 +71,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - Attempt 5: attempt 4 plus sinks of 151 um^2 (60/2.52, 172 uA at tt). Sigma 2.67% on the same draw: the core did not change, so the samples pair with attempt 4's (correlation 0.997). The envelope at ss_hot fell from 674 to 664 MHz (`signoff sim signoff/leesquare.toml envelope --corner ss_hot --samples 0`, extracted core). Kept. Followers of 42 um^2 (0.7 um long) with it left 555 MHz, and RL at twice the area (8.06/49.45) 613 MHz; neither was kept.
   - Attempt 6: attempt 5 with the tail finger at 24.25/1.89, 14 main and 2 replica fingers at 1.5 IB each, 8.5 times the unit's area a finger. The signed standing error reads -0.05, +0.14, +0.24, -0.18 and -0.24% of 2IB. The longer tails run at a lower gm/ID, so their sensitivities fall too (replica tails +0.81 against +0.97%/mV at ss_hot). Sigma 2.44% (95% interval 2.14 to 2.84%), mean +0.68%, -6.64/+8.01% at 3 sigma; this is a new draw, since the drawn core's device order changed. The costs: the core grows from 3009 to 4387 um^2 (the tail row is 24.25 um tall), the tails' gate area on nbias is 5.6 times as large (1470 against 260 um^2), which takes the bias loop's least phase margin from 86.8 to 82.1 deg (ff_hot; loop bench in the run of Input and output), and K at tt reads 1.916 V/V^2 against 1.934 in attempt 4, the sinks of attempt 5 included (fs bench). The tails' Vdsat rises by about 45 mV, so the least tail headroom falls from 108.5 to 84.8 mV (ss_cold); the fs bench's tail probe copies the new finger. The envelope stays at 666 MHz at ss_hot. Kept.
   - The contributor tables of the final circuit give a root sum of 2.58% at ss_hot and 2.26% at tt (`make contributors`, its steps run with -j 3, schematic), against 2.92% and 2.50% before. M1 and M2 alone hold 2.25% at ss_hot, and the followers 0.85%; neither moves without fT or envelope, so sigma at ss_hot stays near the 2.5% target rather than under it in expectation. `make offset-yield` on the final circuit gives sigma 2.44% at ss_hot (95% interval 2.22 to 2.71%) and 2.33% at ff_hot (2.12 to 2.58%) on 200 samples of seed 7, with mean ± 3 sigma at -6.89/+7.76% and -6.85/+7.13% (doc/offset_yield.md, extracted core). The target is met on this draw, but neither the interval nor the contributor table puts sigma at ss_hot under 2.5% with confidence.
+- **The locked draw misses offset_3sigma with attempt 6.** On the final circuit the locked 30 samples give sigma 3.10, 3.20, 3.54, 3.34 and 3.06% at tt, ss_cold, ss_hot, ff_hot and ff_cold, and mean + 3 sigma reaches +11.13% at ss_hot, +10.42% at ss_cold and +10.28% at ff_hot (samples run of `make datasheet`, extracted core). The same 30 seeds on the schematic give 2.17% at ss_hot, and seeds 31 to 100 on the extracted core 2.36 and 2.62% in windows of 30 (`signoff sim signoff/leesquare.toml offset --corner ss_hot --samples 100 -j 4`), so the locked draw is a wide one, not a second mechanism. Each extracted finger takes its own draw, and the tail change moved every later device's draw. A scratch op of each sample, reading the threshold of M1's and M2's extracted fingers against a run without mismatch, puts their spread in the locked draw at 1.75 and 1.92 mV and that of their sum, which sets the offset, at 2.95 mV, against 1.58, 1.58 and 2.23 mV expected; seeds 70001 to 70030 give 1.50, 1.84 and 2.40 mV. We kept attempt 6, whose sigma on 200 samples is the lowest of the attempts, rather than a circuit chosen for its draw, and list the row in signoff/pending with these figures. What is left is M1 and M2's area, which costs fT or current; the offset trim of the modes is the plan's answer.
 
 ## Extracted core
 

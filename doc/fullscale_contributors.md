@@ -8,20 +8,20 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 |---|---|---|---|
 | MA | 1.1 mV | -2.82/mV | 3.09 |
 | MB | 0.54 mV | +4.31/mV | 2.33 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.864/mV, -0.921/mV | 2 |
+| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.863/mV, -0.92/mV | 1.99 |
 | regulator pair | 0.239 mV, 0.239 mV | -5.25/mV, +5.36/mV | 1.79 |
 | regulator loads | 0.331 mV, 0.331 mV | -3.43/mV, +3.49/mV | 1.62 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.52/mV, +2.44/mV | 1.15 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.768/mV, -2.27/mV, +1.55/mV | 0.935 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.52/mV, +2.45/mV | 1.15 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.768/mV, -2.28/mV, +1.55/mV | 0.938 |
 | PTAT pair | 0.373 mV, 0.131 mV | +1.63/mV, -1.63/mV | 0.644 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.11/%, +1.11/%, +1.11/%, +1.11/% | 0.469 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.892/mV, +0.948/mV | 0.443 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.043/mV, +0.042/mV | 0.327 |
+| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.11/%, +1.11/%, +1.11/%, +1.11/% | 0.47 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.893/mV, +0.949/mV | 0.444 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.042/mV, +0.043/mV | 0.327 |
 | PTAT resistor | 0.168 %, 0.168 % | -0.823/%, -0.823/% | 0.195 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.039/mV, +0.04/mV | 0.169 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.073/mV, +0.027/mV | 0.167 |
-| main tails | 0.131 mV, 0.131 mV | -0.705/mV, -0.752/mV | 0.135 |
-| 39 further groups, each under 1% of the total | | | 0.0673 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.074/mV, +0.028/mV | 0.171 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.038/mV, +0.04/mV | 0.167 |
+| main tails | 0.131 mV, 0.131 mV | -0.705/mV, -0.751/mV | 0.135 |
+| 39 further groups, each under 1% of the total | | | 0.068 |
 
 Root sum of squares: 5.29 mV.
 Sigma of the 30 mismatch samples: 4.83 mV (a sample sigma of 30 has a standard error of about 13%).
@@ -30,22 +30,22 @@ Sigma of the 30 mismatch samples: 4.83 mV (a sample sigma of 30 has a standard e
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -2.68/mV | 2.93 |
+| MA | 1.1 mV | -2.67/mV | 2.93 |
 | MB | 0.54 mV | +4.27/mV | 2.31 |
 | M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.958/mV, -0.992/mV | 2.18 |
 | regulator pair | 0.239 mV, 0.239 mV | -5.2/mV, +5.08/mV | 1.74 |
 | regulator loads | 0.331 mV, 0.331 mV | -2.96/mV, +3.01/mV | 1.4 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.4/mV, +2.33/mV | 1.09 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.732/mV, -2.17/mV, +1.48/mV | 0.891 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.65/mV, -1.65/mV | 0.651 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.993/mV, +1.03/mV | 0.486 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -2.4/mV, +2.32/mV | 1.09 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.732/mV, -2.16/mV, +1.48/mV | 0.891 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.64/mV, -1.65/mV | 0.65 |
+| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.992/mV, +1.03/mV | 0.486 |
 | vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.05/%, +1.05/%, +1.05/%, +1.05/% | 0.451 |
 | OTA pair | 5.45 mV, 5.45 mV | -0.034/mV, +0.034/mV | 0.262 |
 | cascode reference | 1.46 mV, 4.75 mV | +0.071/mV, +0.028/mV | 0.169 |
 | PTAT resistor | 0.168 %, 0.168 % | -0.706/%, -0.706/% | 0.167 |
 | main tails | 0.131 mV, 0.131 mV | -0.778/mV, -0.806/mV | 0.147 |
 | OTA loads | 3.02 mV, 3.02 mV | -0.03/mV, +0.031/mV | 0.13 |
-| 39 further groups, each under 1% of the total | | | 0.0549 |
+| 39 further groups, each under 1% of the total | | | 0.0551 |
 
-Root sum of squares: 5.17 mV.
+Root sum of squares: 5.16 mV.
 Sigma of the 30 mismatch samples: 4.75 mV (a sample sigma of 30 has a standard error of about 13%).

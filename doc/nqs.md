@@ -6,5 +6,5 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ss_hot_quasistatic | ss_hot_segmented | tt_quasistatic | tt_segmented |
 |---|---|---|---|---|---|
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 240.84 mV | 276.86 mV | 249.36 mV | 273.77 mV |
-| Conversion gain deviation from 3.5 GHz over 3.1 to 4.8 GHz, 20log10 | at most 3 | 0.52739 dB | 0.47397 dB | 0.51205 dB | 0.4713 dB |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 245.26 mV | 280.1 mV | 249.4 mV | 273.85 mV |
+| Conversion gain deviation from 3.5 GHz over 3.1 to 4.8 GHz, 20log10 | at most 3 | 0.47293 dB | 0.45166 dB | 0.48724 dB | 0.44812 dB |

@@ -7,13 +7,13 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
 | M1, M2 (main units) | 1.58 mV, 1.58 mV | -1/mV, -1/mV | 2.25 |
-| followers | 0.666 mV, 0.666 mV | +0.907/mV, -0.907/mV | 0.853 |
+| followers | 0.666 mV, 0.666 mV | +0.907/mV, -0.907/mV | 0.854 |
 | M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.998/mV, +0.998/mV | 0.481 |
 | RL | 0.161 %, 0.161 % | +2.03/%, -2.06/% | 0.466 |
 | replica tails | 0.349 mV, 0.349 mV | +0.806/mV, +0.806/mV | 0.397 |
 | M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.502/mV, +0.502/mV | 0.361 |
 | M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.504/mV, -0.504/mV | 0.254 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.494/mV, +0.493/mV | 0.188 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.494/mV, +0.494/mV | 0.188 |
 | main tails | 0.131 mV, 0.131 mV | -0.82/mV, -0.821/mV | 0.152 |
 | replica cascodes | 2.39 mV, 2.39 mV | +0.0208/mV, +0.0208/mV | 0.0703 |
 | MA | 1.1 mV | -0.0335/mV | 0.0368 |
@@ -34,8 +34,8 @@ Sigma of the 30 mismatch samples: 2.17 % (a sample sigma of 30 has a standard er
 | RL | 0.162 %, 0.162 % | +1.7/%, -1.73/% | 0.391 |
 | replica tails | 0.349 mV, 0.349 mV | +0.709/mV, +0.709/mV | 0.35 |
 | M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.446/mV, +0.446/mV | 0.32 |
-| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.446/mV, -0.446/mV | 0.225 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.402/mV, +0.402/mV | 0.153 |
+| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.447/mV, -0.447/mV | 0.225 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.403/mV, +0.403/mV | 0.153 |
 | main tails | 0.131 mV, 0.131 mV | -0.717/mV, -0.717/mV | 0.133 |
 | replica cascodes | 2.39 mV, 2.39 mV | +0.0165/mV, +0.0165/mV | 0.0557 |
 | 44 further groups, each under 1% of the total | | | 0.0257 |
