@@ -24,6 +24,7 @@ RESISTOR_STEP = 0.01
 FIT_PASSES = 4
 FIT_START = 0.25  # first fit range of drive, about the design's full scale
 FIT_SPAN = 1.2    # later ranges reach 1.2 of the fit's own full scale, the top of the model's power sweep
+STAIRCASE_NO_FULL_SCALE = "staircase: output never fell 10% below the square law up to the last level"
 OUTPUT_FIT_LIMIT = 1.5e9  # the two-pole fit covers the envelope band and a little more
 NOISE_BANDWIDTH = 500e6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -240,7 +241,7 @@ def staircase_deck(header, netlist, starts):
         "  let transistors_fs_mv = $fullscale_value*1000",
         "  print transistors_fs_mv",
         "else",
-        "  echo \"staircase: output never fell 10% below the square law up to the last level\"",
+        f"  echo \"{STAIRCASE_NO_FULL_SCALE}\"",
         "end",
         "echo \"level_seconds = $level_seconds\"",
         "setplot tran1",
@@ -330,13 +331,22 @@ def staircase_levels(path, level_time, pin_levels):
 def fit_tone(drive, change, limit):
     # change = b u^2/2 + 3c u^4/8 for a tone u = drive sin(wt), by least squares on change/u^2 over
     # drive <= limit, the limit moved to FIT_SPAN of the fit's own full scale
+    widened = False
     for _ in range(FIT_PASSES):
         used = drive <= limit
         if np.count_nonzero(used) < 4:
             raise ValueError(f"only {np.count_nonzero(used)} staircase levels under {limit:.3g} V of drive")
         terms = np.column_stack([np.full(np.count_nonzero(used), 0.5), 3*drive[used]**2/8])
         b, c = np.linalg.lstsq(terms, change[used]/drive[used]**2, rcond=None)[0]
-        limit = FIT_SPAN*model.full_scale_drive(b, c, "tone staircase")
+        try:
+            limit = FIT_SPAN*model.full_scale_drive(b, c, "tone staircase")
+        except ValueError:
+            # A law that expands over the first range can still compress above it, so the fit takes
+            # every level once before it gives up.
+            if widened or np.all(used):
+                raise
+            limit = float(np.max(drive))
+            widened = True
     return {"b": float(b), "c": float(c), "limit": float(np.max(drive[used]))}
 
 
@@ -414,8 +424,14 @@ def main():
     gate_amplitude, change = staircase_levels(os.path.join(folder, "staircase.txt"), printed(staircase, "level_seconds"), pin_levels)
     tone = fit_tone(gate_amplitude*printed(blocks, "drive_per_gates")/drive_per_split, change, FIT_START)
     static = {"a": rest, "linear": linear, **tone}
+    # A circuit that never compresses over the staircase has no full scale, as in the fs bench; the
+    # model's own figures are still printed, and the full-scale error is not.
+    if STAIRCASE_NO_FULL_SCALE in staircase:
+        transistors_full_scale = None
+    else:
+        transistors_full_scale = printed(staircase, "transistors_fs_mv")/1e3
     transistors = {"frequency": TONE_FREQUENCY, "amplitude": TONE_AMPLITUDE, "change": printed(blocks, "tone_change"),
-                   "full_scale": printed(staircase, "transistors_fs_mv")/1e3}
+                   "full_scale": transistors_full_scale}
 
     # INPUT NETWORK
     frequency, columns = [], [[], [], [], []]
@@ -480,8 +496,11 @@ def main():
     print(f"gain_err_pct = {model.gain_error_pct(parameters):.6g}")
     print(f"spur_dbc = {model.two_tone(parameters)['spur_dbc']:.6g}")
     print(f"fs_model_mv = {1e3*full_scale:.6g}")
-    print(f"fs_transistors_mv = {1e3*transistors['full_scale']:.6g}")
-    print(f"fs_err_pct = {model.full_scale_error_pct(parameters):.6g}")
+    if transistors["full_scale"] is None:
+        print("model: the transistors' staircase never compressed 10%, so no full-scale error", file=sys.stderr)
+    else:
+        print(f"fs_transistors_mv = {1e3*transistors['full_scale']:.6g}")
+        print(f"fs_err_pct = {model.full_scale_error_pct(parameters):.6g}")
     print(f"snr_db = {model.snr_db(parameters):.6g}")
     print(f"b_tone = {static['b']:.6g}")
     print(f"c_tone = {static['c']:.6g}")

@@ -22,6 +22,8 @@ MISMATCH_KEYS = ("name", "sigma", "offset", "linear")
 TABLES = ("drive", "source")
 POSITIVE = {("static", "limit"), ("output", "frequency"), ("output", "q"), ("noise", "bandwidth"),
             ("transistors", "frequency"), ("transistors", "amplitude"), ("transistors", "full_scale")}
+# null where the transistors' staircase never compressed 10%, so the circuit has no full scale
+MAY_BE_NULL = {("transistors", "full_scale")}
 
 
 # PARAMETERS
@@ -66,9 +68,10 @@ def check_parameters(raw):
                 raise ValueError(f"{group}.frequency: must rise")
             p[group] = {"frequency": columns["frequency"], "value": columns["real"] + 1j*columns["imag"]}
         else:
-            p[group] = {name: number(raw[group][name], f"{group}.{name}") for name in names}
+            p[group] = {name: None if raw[group][name] is None and (group, name) in MAY_BE_NULL
+                        else number(raw[group][name], f"{group}.{name}") for name in names}
             for name in names:
-                if (group, name) in POSITIVE and p[group][name] <= 0:
+                if (group, name) in POSITIVE and p[group][name] is not None and p[group][name] <= 0:
                     raise ValueError(f"{group}.{name}: must be positive")
     for name in ("zero_input", "full_scale"):
         if p["noise"][name] < 0:
@@ -177,6 +180,8 @@ def gain_error_pct(p):
 
 def full_scale_error_pct(p):
     # Against the fs bench's full scale of the same circuit and corner
+    if p["transistors"]["full_scale"] is None:
+        raise ValueError(f"{p['corner']}: the transistors have no full scale, so the model has no full-scale error")
     return float(100*abs(full_scale(p)/p["transistors"]["full_scale"] - 1))
 
 

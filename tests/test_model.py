@@ -233,6 +233,17 @@ def negative_transistor_full_scale(raw):
     raw["transistors"]["full_scale"] = -0.245
 
 
+def test_transistors_without_full_scale_load_but_give_no_error(tmp_path):
+    raw = raw_case()
+    raw["transistors"]["full_scale"] = None
+    path = tmp_path/"parameters.json"
+    path.write_text(json.dumps(raw))
+    p = model.load_parameters(str(path))
+    assert p["transistors"]["full_scale"] is None
+    with pytest.raises(ValueError, match="no full scale"):
+        model.full_scale_error_pct(p)
+
+
 @pytest.mark.parametrize("garble", [drop_key, text_value, boolean_value, infinite_value, short_column,
                                     falling_frequency, unknown_key, mismatch_without_sigma, empty_corner,
                                     no_transistor_full_scale, negative_transistor_full_scale])

@@ -98,6 +98,15 @@ def test_staircase_fit_refuses_expanding_law():
         bench.fit_tone(drive, 4.8*drive**2/2 + 3*13.5*drive**4/8, 0.25)
 
 
+def test_staircase_fit_widens_once_for_a_law_that_expands_first():
+    # Expands over the first range (c = +5.1 there) and compresses over every level
+    drive = np.array(LEVELS[1:])
+    change = 4.8*drive**2/2 + 3*20*drive**4/8 - 5*300*drive**6/16
+    fit = bench.fit_tone(drive, change, 0.25)
+    assert fit["c"] == pytest.approx(-8.405, rel=1e-3)
+    assert fit["limit"] == pytest.approx(0.35)
+
+
 def test_staircase_fit_needs_four_levels():
     drive = np.array(LEVELS[1:])
     with pytest.raises(ValueError, match="levels"):

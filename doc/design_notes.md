@@ -109,3 +109,4 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **A staircase injected as current at the gates read 4.8% low.** In a first version the bench drove the gate nets with a 3.5 GHz current staircase of its own: at ss_cold the model's full scale came to 221.4 against 232.5 mV, and conversion was jagged over the first levels (3.44, 3.46, 3.39 V/V² per drive volt squared, against 3.41, 3.40, 3.38 from the pins). A tone current that starts off its peak at a level edge leaves a DC split of about the step over ωC, which the 20 kΩ feeds hold for about 130 ns, well past the level. Seen from the gates, the pins' 50 Ω source behind its coupler is the same impedance, so we read the gates of the pins-driven staircase instead (`signoff sim signoff/leesquare.toml model --corner ss_cold --samples 0`, scratch bench, extracted core).
 - **The fit's range sets the quartic's full scale,** since the law bends beyond u⁴ near full scale. Refitting the ss_cold staircase over levels up to 0.8, 1.0, 1.1, 1.2 and 1.5 of the fit's own full scale gives 243.3, 236.2, 231.6, 229.0 and 228.7 mV against 232.5. The fit reaches 1.2 of its full scale, the top of the model's power sweep, so that the sweep is fitted over almost all its range (fit reach 111 to 120%) and the error stays near 1.5% at worst.
 - **The narrow-shifter fault no longer shows as a gain error.** Fitted at 3.5 GHz, the model follows the faulty core: at ss_hot it holds gain within 0.79% and full scale within 0.81% (430.6 against 427.1 mV), at ss_cold gain within 0.56% but full scale 15.3% low. At tt, ff_hot and ff_cold the faulty law expands over the first fit range (c = +0.21, +0.74, +0.20), so the model finds no full scale and the bench stops; model_gain fails there because it cannot be measured. The fault's full scale (427 and 431 mV at ss_hot and tt, 315 mV at ss_cold) lies outside fs_range (`signoff sim signoff/leesquare.toml model --corner tt,ss_hot --samples 0` and `--corner ss_cold,ff_hot,ff_cold` with tests/faults/narrow_shifter.patch applied, extracted core).
+- **The narrow-shifter fault voided its own row at ff_hot.** With the main shifters at half their fingers the circuit expands over the model's first fit range and never compresses 10% over the staircase at ff_hot, so the model bench stopped there, and signoff judged the fault's model_range row as not run rather than failed, although tt, ss_hot and ff_cold read 413 to 415 mV (the fault run of `.ci/run` on a clean clone). The fit now takes every level once when the first range does not compress, and the bench prints the model's own figures without the full-scale error when the transistors' staircase finds no full scale, as the fs bench gives no figure then. The faulty circuit's model reads 527 mV at ff_hot; the unfaulted circuit's figures are unchanged (`signoff sim signoff/leesquare.toml model --corner tt`, and on a patched copy `--corner ff_hot,ss_cold`).
