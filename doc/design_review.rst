@@ -256,7 +256,7 @@ Reading of the amended plan
      - CI extracts capacitance only, so a bus that breaks the IR-drop rule passes CI, and the drawn core's configuration lacked ff_cold.
      - a regression can land
      - signoff/lsq_core.toml runs the five corners. ``make core-rc`` comes with the redraw's buses.
-     - standing_current row at five corners in CI (worst 0.24% at ss_hot); ``make core-rc`` (open, in signoff/pending).
+     - standing_current row at five corners in CI (worst 0.24% at ff_cold); ``make core-rc`` (open, in signoff/pending).
    * - AR-4
      - The planned leaf rows of the output pair and lsq_input could not fail on the leaf alone.
      - rows that cannot fail

@@ -32,7 +32,7 @@ One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq
 
 ## Results
 
-All figures come from the datasheet runs of 2026-12-21 (`make datasheet DATASHEET_JOBS=8` on the commit that this README is part of), whose benches, corners and seeds are those of `signoff run signoff/leesquare.toml`. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
+All figures come from two runs of 2026-12-21 on the same circuit: the datasheet runs (`make datasheet DATASHEET_JOBS=8`) and the CI run (`.ci/run` on a clean clone of the commit "Model fit takes every level once when its first range does not compress…", 21 min 27 s on 8 cores, `signoff run signoff/leesquare.toml` ending SIGNOFF OPEN with offset_3sigma pending, and `signoff run signoff/lsq_core.toml` ending SIGNOFF PASS). The 160 figures that both runs make are equal; fs_mismatch and standing_current come from the CI run alone. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Rows of our own, from the design reviews:
 | fs_typical: full scale at tt | 243.75 to 256.25 mV | 252.2 mV | 252.2 mV | tt | met |
 | fs_spread: full scale at every corner | 205 to 292.5 mV | 252.2 mV | 233.3 mV | ss_cold | met |
 | fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 252.2 mV | 233.3 mV | ss_cold | met |
-| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | σ 5.8 mV | 223.5 mV | ss_cold, sample 2 | met |
+| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | 240.8 to 262.5 mV | 223.6 mV | ss_cold, sample 2 | met |
 | flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 1.85 dB | 1.97 dB | ss_hot | met |
 | harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 31.1 dB | 27.4 dB | ff_cold | met |
 | supply_margin: supply current at tt | at most 3.42 mA | 3.373 mA | 3.373 mA | tt | met |
@@ -77,7 +77,7 @@ Rows of our own, from the design reviews:
 | model_fullscale: the model's full scale against the transistors' | at most 5% | 0.86% | 1.62% | ss_cold | met |
 | model_range: the model's own full scale | 200 to 300 mV | 249.9 mV | 229.5 mV | ss_cold | met |
 
-The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - I(ref)| over 2IB at zero input, at most 1%) reads at most 0.24% (ss_hot), and the core measures 83.8 by 52.3 um (4387 um²). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 415 mV.
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - I(ref)| over 2IB at zero input, at most 1%) reads at most 0.24% (ff_cold, 0.241%; ss_hot 0.240%), and the core measures 83.8 by 52.3 um (4387 um²). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 415 mV.
 
 Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), where full scale reads 227.0 mV at ff_cold_res_high against fs_corners' 230 mV, a case that stands in signoff/pending; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The model's 40-point two-tone sweep runs about 1600 times faster than one transistor two-tone run, after about 30 s of fitting once a corner (doc/model_sweeps.md). The unit device's fT is 2.8 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
