@@ -9,8 +9,10 @@ import sys
 
 from scipy import stats
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet  # noqa: E402
+
 LIMIT_PCT = 10.0
-EXTRACTED_MARK = "* lsq_core, extracted by Magic"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -44,21 +46,10 @@ def sample_offsets(run, corner):
 
 def netlist_source(run, corner):
     """Whether every sample of a corner ran on the extracted core or on the schematic."""
-    sources = set()
-    for folder in glob.glob(os.path.join(run, "spec", "offset", f"{corner}_sample_*")):
-        path = os.path.join(folder, "cells.spice")
-        if not os.path.isfile(path):
-            raise ValueError(f"{path}: no netlist, so the figure's source is unknown")
-        text = open(path, errors="replace").read()
-        if EXTRACTED_MARK in text:
-            sources.add("extracted core")
-        elif ".subckt lsq_core" in text:
-            sources.add("schematic")
-        else:
-            raise ValueError(f"{path}: no lsq_core in the netlist")
-    if len(sources) != 1:
-        raise ValueError(f"{run}: the samples at {corner} ran on {' and '.join(sorted(sources)) or 'nothing'}")
-    return sources.pop()
+    labels = [os.path.basename(folder) for folder in glob.glob(os.path.join(run, "spec", "offset", f"{corner}_sample_*"))]
+    if not labels:
+        raise ValueError(f"{run}: no offset samples at {corner}")
+    return datasheet.bench_source(run, "offset", labels)
 
 
 def row_count(run, corner):
