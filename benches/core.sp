@@ -10,9 +10,13 @@ vsupply vdd 0 {vdd}
 vcommon vcm 0 {0.9*vdd}
 
 * LOADS
-* sum and ref held where the 2.0 kohm loads put them at 2IB, about 0.22 V under vdd
-vsum sum 0 {vdd-0.22}
-vref ref 0 {vdd-0.22}
+* The output stages' res_high_po loads, so that sum and ref follow the resistor corner as in the
+* whole circuit. The replica's units carry IB against the main units' 21/11 IB, into a load 21/11
+* times RL, so its current counts 21/11 times.
+xload_sum vdd sum_load 0 sky130_fd_pr__res_high_po w=8.3 l=31.5
+xload_ref vdd ref_load 0 sky130_fd_pr__res_high_po w=8.3 l=61.37
+vsum sum_load sum 0
+vref ref_load ref 0
 
 * BIAS REFERENCES
 * nbias from one unit device at IB (6.4 uA/um on 8.6 um), ncas from the bias block's cascode diode
@@ -26,14 +30,16 @@ xdut vcm vcm vcm sum ref nbias ncas vdd 0 lsq_core
 
 .control
 op
+let replica_ratio = 21/11
 let two_ib_ua = 2*@ibias[dc]*1e6
-let sum_ua = -i(vsum)*1e6
-let ref_ua = -i(vref)*1e6
-print two_ib_ua sum_ua ref_ua
+let two_unit_ua = two_ib_ua*replica_ratio
+let sum_ua = i(vsum)*1e6
+let ref_ua = i(vref)*1e6
+print two_ib_ua two_unit_ua sum_ua ref_ua
 * No figure for a dead or runaway core, whose error would read small
 if ref_ua gt 0.5*two_ib_ua and ref_ua lt 1.5*two_ib_ua
-  let standing_error_pct = 100*abs(sum_ua - ref_ua)/two_ib_ua
-  let standing_signed_pct = 100*(sum_ua - ref_ua)/two_ib_ua
+  let standing_error_pct = 100*abs(sum_ua - replica_ratio*ref_ua)/two_unit_ua
+  let standing_signed_pct = 100*(sum_ua - replica_ratio*ref_ua)/two_unit_ua
   print standing_error_pct standing_signed_pct
 else
   echo "core: replica current outside half to 1.5 times 2IB"

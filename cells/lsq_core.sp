@@ -1,12 +1,14 @@
 .subckt lsq_core gp gn vcm sum ref nbias ncas vdd vss
 
 * MAIN SQUARER
-* unit devices: gm/ID 10.7 and fT 2.8 GHz at 6.4 uA/um (tables); WL 5.4 um2 for offset
-xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
-xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
-* shifters: n = 20 fingers of the unit device, one instance each; drains outside so the sources load source1 and source2 less
-xm3 vdd gn source1 vss sky130_fd_pr__nfet_01v8 w=172 l=0.63 nf=20 ad=27.434 as=24.94 pd=195.58 ps=177.8
-xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=172 l=0.63 nf=20 ad=27.434 as=24.94 pd=195.58 ps=177.8
+* n = 10: the unit is 21/11 times the bias unit's width at its density, so the tails keep 21 IB a side
+* and the unit's area, its offset, grows as the shifters shrink. Two 8.21 um fingers, the shifters'
+* finger, so unit and shifter share one model bin.
+xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=16.42 l=0.63 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0   $ 10.3 um2, 1.05 mV sigma
+xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=16.42 l=0.63 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0
+* shifters: n = 10 units in 20 fingers, one instance each; drains outside so the sources load source1 and source2 less
+xm3 vdd gn source1 vss sky130_fd_pr__nfet_01v8 w=164.2 l=0.63 nf=20 ad=26.19 as=23.81 pd=187.0 ps=170.0
+xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=164.2 l=0.63 nf=20 ad=26.19 as=23.81 pd=187.0 ps=170.0
 
 * MAIN TAILS
 * One finger, 24.25/1.89 at 1.5 IB, in main and replica tails alike, so the replica's 2 fingers copy the
@@ -22,20 +24,21 @@ xcascode1 source1 ncas tail1 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad
 xcascode2 source2 ncas tail2 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad=27.434 as=27.434 pd=195.58 ps=195.58
 
 * REPLICA SQUARER
-* n = 2 halves at zero input; the pair splits its tail by width, so M5 and M6 carry IB like M1 and M2.
-* The split depends only on the ratio within each pair, so the replica's pairs need not share the unit's
-* density. Twice the unit's width and four times its length, eight times its area at half its W/L,
-* where the lower gm/ID also shrinks the current error of a millivolt.
-xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=17.2 l=2.52 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56   $ 43 um2, 0.52 mV sigma
-xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=17.2 l=2.52 nf=2 ad=2.494 as=4.988 pd=17.78 ps=35.56
-xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=34.4 l=2.52 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
-xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=34.4 l=2.52 nf=4 ad=4.988 as=7.482 pd=35.56 ps=53.34
-* The shifters' drains sit RL*2IB above the units', so a shifter unit carries a little more than its unit
-* device, and an n = 2 pair loses less of its current to that than the n = 20 pair. This drop lowers the
-* replica units' Vds until the replica's standing current equals the main squarer's at tt; as a res_high_po
-* it tracks RL*IB over the corners. On the drawn core 0.15 to 0.25% of 2IB remain at ss and ff, of
-* opposite signs.
-xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=23.8   $ 2.97 kohm, 1.5 RL: the longer replica units lose less current to their shifters
+* n = 2 halves at zero input, at the present current: the pair splits its 3 IB tail by width, so M5 and
+* M6 carry IB against the main units' 21/11 IB, and the replica's load is 21/11 times RL for the same
+* drop. A replica grown with the unit would cost about 0.3 mA. The split depends only on the ratio
+* within each pair, so the replica's pairs need not share the unit's density. Four times the unit's
+* length, where the lower gm/ID also shrinks the current error of a millivolt.
+xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=16.42 l=2.52 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0   $ 41 um2, 0.52 mV sigma
+xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=16.42 l=2.52 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0
+xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=32.84 l=2.52 nf=4 ad=4.762 as=7.143 pd=34.0 ps=51.0
+xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=32.84 l=2.52 nf=4 ad=4.762 as=7.143 pd=34.0 ps=51.0
+* The shifters' drains sit a load drop above the units', so a shifter unit carries a little more than
+* its unit device, and the long n = 2 pair loses less of its current to that than the n = 10 pair. This
+* drop lowers the replica units' Vds until the replica's scaled current equals the main squarer's; as a
+* res_high_po it tracks the loads over the corners. The drawn core reads -0.12 to +0.11% of 2I_u
+* over the five corners with the loads in the core bench.
+xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=23.0   $ 2.87 kohm, 2.2 RL
 
 * REPLICA TAILS
 xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2 ad=7.033 as=14.065 pd=49.08 ps=98.16   $ 92 um2, 0.35 mV sigma

@@ -87,10 +87,18 @@ def core_sides(text):
 
 
 def output_sizes(text, path):
-    _, device = path.split(".")
+    # The load's length is a parameter of lsq_output, set per instance in leesquare
+    instance, device = path.split(".")
+    header = re.search(r"^\.subckt lsq_output\b([^\n]*)", text, flags=re.M | re.I)
+    values = dict(re.findall(r"(\w+)=(\S+)", header.group(1))) if header else {}
+    for line in open(os.path.join(ROOT, "cells", "leesquare.sp")).read().splitlines():
+        if line.split() and line.split()[0].lower() == instance:
+            values.update(re.findall(r"(\w+)=(\S+)", line))
     for line in subcircuit(text, "lsq_output").splitlines():
         if line.split() and line.split()[0].lower() == device:
-            return instance_sizes(line)
+            sizes = dict(re.findall(r"\b(w|l)=(\S+)", line.split("$")[0]))
+            return tuple(float(eval(sizes[key].strip("{}"), {"__builtins__": {}}, {name: float(value) for name, value in values.items()}))
+                         for key in ("w", "l"))
     raise ValueError(f"lsq_output has no {device}")
 
 

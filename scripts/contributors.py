@@ -56,9 +56,11 @@ GROUPS = [
 
 # CIRCUIT
 def subcircuits(text):
+    # A cell's parameter defaults go in front of its body as a .param line
     bodies = {}
-    for name, body in re.findall(r"^\.subckt (\w+)[^\n]*\n(.*?)^\.ends", text, flags=re.M | re.S):
-        bodies[name] = re.sub(r"\n\+", " ", body)
+    for name, header, body in re.findall(r"^\.subckt (\w+)([^\n]*)\n(.*?)^\.ends", text, flags=re.M | re.S):
+        defaults = " ".join(word for word in header.split() if "=" in word)
+        bodies[name] = (f".param {defaults}\n" if defaults else "") + re.sub(r"\n\+", " ", body)
     return bodies
 
 
@@ -71,10 +73,11 @@ def parameters(body):
     return values
 
 
-def kit_devices(bodies, cell="leesquare", prefix=""):
+def kit_devices(bodies, cell="leesquare", prefix="", overrides=None):
     # (path, model, width, length) of every kit device below cell, in netlist order
     devices = []
     values = parameters(bodies[cell])
+    values.update(overrides or {})
     for line in bodies[cell].splitlines():
         words = line.split("$")[0].split()
         if not words or not words[0].lower().startswith("x"):
@@ -85,8 +88,11 @@ def kit_devices(bodies, cell="leesquare", prefix=""):
             sizes = dict(re.findall(r"\b(w|l)=(\{[^}]*\}|\S+)", line))
             width, length = (float(eval(sizes[key].strip("{}"), {"__builtins__": {}}, values)) for key in ("w", "l"))
             devices.append((path, kit[0][len("sky130_fd_pr__"):], width, length))
-        elif words[-1] in bodies:
-            devices += kit_devices(bodies, words[-1], path + ".")
+        elif [word for word in words if "=" not in word][-1] in bodies:
+            instance = {name: float(eval(value.strip("{}"), {"__builtins__": {}}, values))
+                        for name, value in (word.split("=", 1) for word in words if "=" in word)}
+            cell_name = [word for word in words if "=" not in word][-1]
+            devices += kit_devices(bodies, cell_name, path + ".", instance)
         else:
             raise ValueError(f"{cell}: {words[0]} is neither a kit device nor a known cell")
     return devices

@@ -8,18 +8,18 @@ import gdstk
 # name: drain, gate, source, finger width, length, fingers, current in IB; the schematic's sizes,
 # one row's devices share finger width
 DEVICES = {
-    "m1": ("sum", "gp", "source1", 8.6, 0.63, 1, 1),
-    "m2": ("sum", "gn", "source2", 8.6, 0.63, 1, 1),
-    "m3": ("vdd", "gn", "source1", 8.6, 0.63, 20, 20),
-    "m4": ("vdd", "gp", "source2", 8.6, 0.63, 20, 20),
+    "m1": ("sum", "gp", "source1", 8.21, 0.63, 2, 21 / 11),
+    "m2": ("sum", "gn", "source2", 8.21, 0.63, 2, 21 / 11),
+    "m3": ("vdd", "gn", "source1", 8.21, 0.63, 20, 210 / 11),
+    "m4": ("vdd", "gp", "source2", 8.21, 0.63, 20, 210 / 11),
     "tail1": ("tail1", "nbias", "vss", 24.25, 1.89, 14, 21),
     "tail2": ("tail2", "nbias", "vss", 24.25, 1.89, 14, 21),
     "cascode1": ("source1", "ncas", "tail1", 8.6, 0.15, 21, 21),
     "cascode2": ("source2", "ncas", "tail2", 8.6, 0.15, 21, 21),
-    "m5": ("replica_drain", "vcm", "source3", 8.6, 2.52, 2, 1),
-    "m6": ("replica_drain", "vcm", "source4", 8.6, 2.52, 2, 1),
-    "m7": ("vdd", "vcm", "source3", 8.6, 2.52, 4, 2),
-    "m8": ("vdd", "vcm", "source4", 8.6, 2.52, 4, 2),
+    "m5": ("replica_drain", "vcm", "source3", 8.21, 2.52, 2, 1),
+    "m6": ("replica_drain", "vcm", "source4", 8.21, 2.52, 2, 1),
+    "m7": ("vdd", "vcm", "source3", 8.21, 2.52, 4, 2),
+    "m8": ("vdd", "vcm", "source4", 8.21, 2.52, 4, 2),
     "tail3": ("tail3", "nbias", "vss", 24.25, 1.89, 2, 3),
     "tail4": ("tail4", "nbias", "vss", 24.25, 1.89, 2, 3),
     "cascode3": ("source3", "ncas", "tail3", 8.6, 0.15, 3, 3),
@@ -27,7 +27,7 @@ DEVICES = {
 }
 # name: terminals, width, length of the res_high_po body
 RESISTORS = {
-    "replica_drop": ("ref", "replica_drain", 2.85, 23.8),
+    "replica_drop": ("ref", "replica_drain", 2.85, 23.0),
 }
 RF_NETS = {"source1", "source2", "source3", "source4"}
 
@@ -91,16 +91,17 @@ def fingers(name):
 
 # ROWS
 # Left half of each row from the outer end to the centre. The squarer's centre reads
-# m5 m6 m8 m7 m7 m8 m3 m1 sum m2 ..., so main and replica pairs share it, with M7 and M8 in
-# common centroid. The main units stay single 8.6 um fingers: 4.3 um halves fall in another model
-# bin than the shifters' fingers, which would move the unit's share of its tail differently in the
-# main (1:20) and replica (1:2) halves. The replica's fingers are as wide, four times as long.
+# m5 m6 m8 m7 m7 m8 m3 m1 m1 sum m2 m2 ..., so main and replica pairs share it, with M7 and M8 in
+# common centroid. The main units are two fingers of the shifters' 8.21 um finger; narrower halves
+# fall in another model bin than the shifters' fingers, which would move the unit's share of its tail
+# differently in the main (1:10) and replica (1:2) halves. The replica's fingers are as wide, four
+# times as long.
 main_left = fingers("m3") // 2
 replica_left = fingers("m7") // 2
 SQUARER_LEFT = (pairs("m4", "m3", fingers("m4") - main_left, main_left - 1)
                 + ["m5"] * (fingers("m5") // 2) + ["m6"] * (fingers("m6") // 2)
                 + ["m8"] * (replica_left // 2) + ["m7"] * replica_left
-                + ["m8"] * (replica_left - replica_left // 2) + ["m3", "m1"])
+                + ["m8"] * (replica_left - replica_left // 2) + ["m3"] + ["m1"] * fingers("m1"))
 TAIL_LEFT = (pairs("tail2", "tail1", (fingers("tail1") + 1) // 2, fingers("tail1") // 2)
              + pairs("tail3", "tail4", (fingers("tail3") + 1) // 2, fingers("tail3") // 2)[::-1])
 CASCODE_LEFT = ["cascode1"] * fingers("cascode1") + ["cascode3"] * fingers("cascode3")

@@ -10,7 +10,8 @@ STANDIN = os.path.join(ROOT, "tests", "cases", "core_currents.sp")
 
 def run_core(tmp_path, sum_current, ref_current):
     # DECK
-    # The stand-in core of tests/cases sinks the given currents; 2IB is the bench's 110 uA.
+    # The stand-in core of tests/cases sinks the given currents; 2IB is the bench's 110 uA, and the main
+    # units' 2I_u is 21/11 of it, 210 uA, against which the replica's current counts 21/11 times.
     standin = open(STANDIN).read().replace(".param sum_current=100u ref_current=101.1u",
                                            f".param sum_current={sum_current} ref_current={ref_current}")
     title, body = open(os.path.join(ROOT, "benches", "core.sp")).read().split("\n", 1)
@@ -19,8 +20,8 @@ def run_core(tmp_path, sum_current, ref_current):
     return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
 
 
-@pytest.mark.parametrize("sum_current, ref_current", [("100u", "101.1u"), ("101.1u", "100u")])
-def test_error_is_difference_over_two_ib(tmp_path, sum_current, ref_current):
+@pytest.mark.parametrize("sum_current, ref_current", [("210u", "108.9u"), ("207.9u", "110u")])
+def test_error_is_scaled_difference_over_two_unit_currents(tmp_path, sum_current, ref_current):
     figures = run_core(tmp_path, sum_current, ref_current)
     assert float(figures["standing_error_pct"]) == pytest.approx(1.0, rel=1e-3)
 
