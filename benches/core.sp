@@ -28,6 +28,10 @@ xcascode_diode ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 a
 
 xdut vcm vcm vcm sum ref nbias ncas vdd 0 lsq_core
 
+* SOURCE-NODE PROBES
+iprobe_main 0 xdut.source1 dc 0 ac 0
+iprobe_replica 0 xdut.source3 dc 0 ac 0
+
 .control
 op
 let replica_ratio = 21/11
@@ -44,5 +48,20 @@ if ref_ua gt 0.5*two_ib_ua and ref_ua lt 1.5*two_ib_ua
 else
   echo "core: replica current outside half to 1.5 times 2IB"
 end
+
+* SOURCE-NODE CAPACITANCE
+* imag(1/Z) over omega at 1 GHz, where the node's capacitance dominates its gm; per current, each
+* node against its own tail (21 IB main, 3 IB replica), for the wake from sleep
+alter @iprobe_main[acmag] = 1
+ac lin 1 1e9 1e9
+let main_source_ff = 1e15*imag(1/v(xdut.source1))/(2*pi*1e9)
+set main_value = $&main_source_ff
+alter @iprobe_main[acmag] = 0
+alter @iprobe_replica[acmag] = 1
+ac lin 1 1e9 1e9
+let replica_source_ff = 1e15*imag(1/v(xdut.source3))/(2*pi*1e9)
+let main_source_ff = $main_value
+let replica_over_main = (replica_source_ff/3)/(main_source_ff/21)
+print main_source_ff replica_source_ff replica_over_main
 .endc
 .end

@@ -1,6 +1,7 @@
 .subckt lsq_core gp gn vcm sum ref nbias ncas vdd vss
 
 * MAIN SQUARER
+* unit devices: gm/ID 10.7 and fT 2.8 GHz at 6.4 uA/um (tables), the bias unit's density
 * n = 10: the unit is 21/11 times the bias unit's width at its density, so the tails keep 21 IB a side
 * and the unit's area, its offset, grows as the shifters shrink. Two 8.21 um fingers, the shifters'
 * finger, so unit and shifter share one model bin.

@@ -531,7 +531,7 @@ def characteristics(data):
         add(name, model[key], unit, limit_text(rows[row]), f"{MODEL_BENCH} bench, model run, {model['source']}")
 
     width, height = data["core_size"]
-    lines.append(f"| Unit device fT, nfet_01v8 8.6/0.63 at {data['unit_density']:g} µA/µm | | "
+    lines.append(f"| Unit device fT, nfet_01v8 at l = 0.63 µm and {data['unit_density']:g} µA/µm | | "
                  f"{data['unit_ft_ghz']:.2f} | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |")
     lines.append(f"| Core area, lsq_core as drawn ({width:.1f} x {height:.1f} µm) | | {width*height:.0f} | | µm² | none | "
                  f"layout GDS |")
