@@ -23,22 +23,29 @@ cloadn outn 0 100f
 
 * PROBES
 * Tian's method: a series voltage and a shunt current injection at each break.
-* The vr regulator and follower loops are broken across their 200 ohm break resistors;
-* the source shorts each, which costs under two degrees at either crossover.
+* The vr regulator and follower loops and the tail line driver's loop are broken across their 200 ohm
+* break resistors; the source shorts each, which costs under two degrees at any crossover.
 vprobe vg drive dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 vprobe_vr xbias.sense xbias.vr dc 0 ac 0
 iprobe_vr 0 xbias.vr dc 0 ac 0
 vprobe_follower xbias.shunt_gate xbias.follower_drain dc 0 ac 0
 iprobe_follower 0 xbias.follower_drain dc 0 ac 0
+vprobe_driver xbias.driver_gate xbias.driver_drain dc 0 ac 0
+iprobe_driver 0 xbias.driver_drain dc 0 ac 0
 cfreeze vg 0 1e-18
+
+* GATE-CHARGE KICK
+* 0.7 pC into the tail line over 1 ns at 1 ns, and the same charge out at 41 ns: the tails' gate
+* charge as they leave or enter triode
+ikick 0 nbias dc 0 pwl(0 0 1n 0 1.01n 0.7m 1.99n 0.7m 2n 0 41n 0 41.01n -0.7m 41.99n -0.7m 42n 0)
 
 * the cell sets a starting guess on vg; drive, a separate node behind the probe, needs its own
 .nodeset v(drive)=0.78
 
 .control
 set num_threads=1
-save v(vg) v(drive) v(nbias) v(ncas) i(vprobe) v(xbias.vr) v(xbias.sense) i(vprobe_vr) v(xbias.follower_drain) v(xbias.shunt_gate) i(vprobe_follower)
+save v(vg) v(drive) v(nbias) v(ncas) i(vprobe) v(xbias.vr) v(xbias.sense) i(vprobe_vr) v(xbias.follower_drain) v(xbias.shunt_gate) i(vprobe_follower) v(xbias.driver_drain) v(xbias.driver_gate) i(vprobe_driver)
 
 * OPERATING POINT
 op
@@ -79,6 +86,8 @@ echo "nbias_mv = $&nbias_mv"
 echo "ncas_mv = $&ncas_mv"
 set mb_ua = $&mb_ua
 set vr_mv = $&vr_mv
+let nbias_op = v(nbias)
+set nbias_op = $&nbias_op
 
 * LOOP GAINS
 * Tian's method at each break: a series voltage run, then a shunt current run
@@ -102,6 +111,12 @@ ac dec 40 100 10g
 alter @vprobe_follower[acmag] = 0
 alter @iprobe_follower[acmag] = 1
 ac dec 40 100 10g
+alter @iprobe_follower[acmag] = 0
+alter @vprobe_driver[acmag] = 1
+ac dec 40 100 10g
+alter @vprobe_driver[acmag] = 0
+alter @iprobe_driver[acmag] = 1
+ac dec 40 100 10g
 
 setplot const
 let frequency = ac1.frequency
@@ -111,6 +126,8 @@ let series_regulator = -ac3.v(xbias.vr)/ac3.v(xbias.sense)
 let shunt_regulator = -1/ac4.i(vprobe_vr) - 1
 let series_follower = -ac5.v(xbias.follower_drain)/ac5.v(xbias.shunt_gate)
 let shunt_follower = -1/ac6.i(vprobe_follower) - 1
+let series_driver = -ac7.v(xbias.driver_drain)/ac7.v(xbias.driver_gate)
+let shunt_driver = -1/ac8.i(vprobe_driver) - 1
 
 * VR STAGE OUTPUT RESISTANCE
 * With vg frozen the cascoded mirror fixes MB's current, so the impedance at vr under
@@ -124,9 +141,9 @@ echo "rstage_ohm = $&rstage"
 * Phase margin is the least distance to 180 deg over every unity-gain crossing, so a ring
 * at high frequency is not hidden behind the first crossing; gain margin is the least loss
 * where the phase passes an odd multiple of 180 deg.
-let phase_margins = vector(3)
+let phase_margins = vector(4)
 set index = 0
-foreach stage bias regulator follower
+foreach stage bias regulator follower driver
   let loop = (series_$stage*shunt_$stage - 1)/(series_$stage + shunt_$stage + 2)
   let gain = db(loop)
   let phase = 180/pi*cph(loop)
@@ -163,7 +180,8 @@ foreach stage bias regulator follower
 end
 
 * FIGURES
-* pm_deg is the bias loop's; pm_vr_deg is the worse of the two loops that hold vr
+* pm_deg is the bias loop's; pm_vr_deg is the worse of the two loops that hold vr; the driver's
+* is pm_driver_deg, above
 let pm_deg = phase_margins[0]
 let pm_vr_deg = phase_margins[1]
 if phase_margins[2] lt pm_vr_deg
@@ -171,5 +189,33 @@ if phase_margins[2] lt pm_vr_deg
 end
 echo "pm_deg = $&pm_deg"
 echo "pm_vr_deg = $&pm_vr_deg"
+
+* KICK SETTLING
+* The time from each kick's start until nbias stays within 0.5% of the .op value. A line that is
+* still outside at the window's end reads 1000 ns, and one that never leaves the band fails its measure.
+alter cfreeze = 1e-18
+tran 10p 80n 0 10p
+let error = abs(v(nbias) - $nbias_op)
+let band = 0.005*$nbias_op
+meas tran kick_in_last when error=band cross=last from=0 to=40n
+meas tran kick_out_last when error=band cross=last from=40n to=80n
+meas tran kick_in_peak max error from=0 to=40n
+meas tran kick_out_peak max error from=40n to=80n
+meas tran kick_in_end find error at=40n
+meas tran kick_out_end find error at=80n
+let settle_kick_ns = (kick_in_last - 1n)*1e9
+let settle_kick_out_ns = (kick_out_last - 41n)*1e9
+if kick_in_end gt band
+  let settle_kick_ns = 1000
+end
+if kick_out_end gt band
+  let settle_kick_out_ns = 1000
+end
+let kick_peak_mv = kick_in_peak*1e3
+let kick_out_peak_mv = kick_out_peak*1e3
+echo "settle_kick_ns = $&settle_kick_ns"
+echo "settle_kick_out_ns = $&settle_kick_out_ns"
+echo "kick_peak_mv = $&kick_peak_mv"
+echo "kick_out_peak_mv = $&kick_out_peak_mv"
 .endc
 .end

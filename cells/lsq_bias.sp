@@ -20,11 +20,30 @@ xcascode_b db pcascode mirror_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 
 xmiller db zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ 4 pF, crossover near 1 MHz
 xnulling zero vg vss sky130_fd_pr__res_high_po w=1 l=8.3   $ 3 kohm, zero near the second pole
 
-* GATE LINE
-* vg carries no DC current, so nbias equals vg. The resistor stays small on purpose: above 20 MHz the
-* Miller capacitor ties db to vg and the OTA sees its own output on both inputs, so vg needs the
-* 1.5 pF of tail gates to hold the OTA's gain there under one (a 10 kohm line rang at 70 MHz)
-xgate_line vg nbias vss sky130_fd_pr__res_high_po w=2.85 l=3.5   $ 540 ohm
+* TAIL LINE DRIVER
+* nbias is the gate of one tail finger at 1.5 IB, as each tail finger runs, so the tails copy IB 21
+* times at every corner; the bias devices' 0.63 um fingers did not (the design review, RV-3). The
+* finger's drain drives a class-AB pair on nbias against the tails' gate charge, either way.
+xdriver_source driver_source da vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06   $ 1.5 IB: three quarters of mirror_a, at its density
+xdriver_cascode driver_drain pcascode driver_source vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ cascode_a's density, so the copy's drain sits at mirror_a's: a third of the width moved the copy by 3.3% at ss_cold
+xdriver_input driver_middle nbias vss vss sky130_fd_pr__nfet_01v8 w=24.25 l=1.89 nf=1 ad=7.033 as=7.033 pd=49.08 ps=49.08   $ one tail finger
+xdriver_input_cascode driver_drain ncas driver_middle vss sky130_fd_pr__nfet_01v8 w=12.9 l=0.15 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38   $ the tail cascodes' density, so the finger's Vds is the tails' within 30 mV (0.24% a 10 mV)
+xdriver_break driver_drain driver_gate vss sky130_fd_pr__res_high_po w=2.85 l=0.5   $ 200 ohm, the loop bench breaks the driver loop here
+* A native pull-up, since its gate then sits near nbias and leaves the copy's cascodes their headroom;
+* an nfet_01v8_lvt follower wanted its gate near 1.55 V at ss_cold
+xdriver_pullup vdd driver_gate nbias vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate 0.2 V under to 0.02 V over nbias at 7 to 18 uA
+* The pull-down mirrors the replica diode from the same source, which sets the pair's standing current;
+* its gate follows the finger's drain through the coupling capacitor
+xdriver_sink vss sink_gate nbias nbias sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06   $ 9.4 uA at tt, weak inversion; 0.11 to 0.6 mA with its gate at 0.1 V
+xdriver_replica replica replica nbias nbias sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16   $ a quarter of the sink, which carries 7.8 times its current at tt: its drain sits 0.53 V lower
+xdriver_replica_sink replica reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.2 uA off the tail reference
+xdriver_sink_bias replica sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=300   $ 300 kohm, 160 ns with the coupling capacitor
+xdriver_couple driver_gate sink_gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.52 pF, about twelve times the sink's gate
+* The line's 10 pF is the dominant pole. Above 1 MHz the resistor holds the finger's drain near
+* 13 kohm, so the loop crosses at 24 to 72 MHz, below the drain's own pole; the capacitor keeps the DC
+* gain. Its slow pole-zero pair leaves about 1 mV after a kick at 10 pF, and 3 pF took settling past 20 ns.
+xdriver_damp_resistor driver_drain damp vss sky130_fd_pr__res_high_po w=1 l=41   $ 13.4 kohm: 14.7 kohm left 63 deg at the ff_cold_res_high crossing
+xdriver_damp damp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.8 pF
 
 * TAIL REFERENCE
 * pbias comes from vdd through a resistor, not from the loop: a tail current that grew with vg
@@ -84,13 +103,14 @@ xstart_pull vdd startup vg vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0
 * settles a few percent off. These starting guesses are the tt operating point; they are released after the first iteration.
 * follower_drain and shunt_gate keep 0.65 V, 0.11 V above their tt values: started at 0.54 V, Newton stopped
 * with IB 0.09% off the transient's settled value
-.nodeset v(vg)=0.78 v(nbias)=0.78 v(zero)=0.78 v(da)=0.57 v(db)=0.57 v(mirror_a)=1.38 v(mirror_b)=1.38 v(ncas)=1.09 v(pbias)=0.67
+.nodeset v(vg)=0.78 v(nbias)=0.79 v(driver_drain)=0.69 v(driver_gate)=0.69 v(damp)=0.69 v(replica)=0.53 v(sink_gate)=0.53 v(driver_middle)=0.30 v(driver_source)=1.38 v(zero)=0.78 v(da)=0.57 v(db)=0.57 v(mirror_a)=1.38 v(mirror_b)=1.38 v(ncas)=1.09 v(pbias)=0.67
 .nodeset v(pcascode)=0.74 v(reference)=0.8 v(vr)=0.086 v(sense)=0.086 v(tap)=0.085 v(follower_gate)=0.57 v(follower_drain)=0.65
 .nodeset v(shunt_gate)=0.65 v(regulator_mirror)=0.72 v(regulator_tail)=1.26 v(startup)=0.03
 
 * WIRING
 cwire_vg vg vss 10f   $ estimate
 cwire_nbias nbias vss 50f   $ estimate, gate line across the core
+cwire_driver_drain driver_drain vss 5f   $ estimate
 cwire_vr vr vss 5f   $ estimate
 cwire_db db vss 5f   $ estimate
 .ends

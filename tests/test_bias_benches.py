@@ -108,3 +108,33 @@ def test_missing_shunt_is_an_error(tmp_path):
                          replace=("xshunt shunt_drain shunt_gate_set vss vss sky130_fd_pr__nfet_01v8_lvt",
                                   "rshunt shunt_drain shunt_gate_set 1k"))
     assert "no such device" in output
+
+
+# KICK
+# 0.7 mA for 1 ns into a line of R and C to a level settles, from the kick's start, after
+# 1 ns + tau ln(peak/band), with peak = 0.7 mA R (1 - exp(-1 ns/tau)) and band 0.5% of the level.
+def kick_settle_ns(tau, level=0.8, resistance=1e3):
+    peak = 0.7e-3*resistance*(1 - math.exp(-1e-9/tau))
+    return 1 + tau*1e9*math.log(peak/(0.005*level))
+
+
+@pytest.mark.parametrize("tau", ["2n", "4n"])
+def test_kick_settle_is_time_into_band_both_ways(tmp_path, tau):
+    figures, _ = run_deck(tmp_path, "loop.sp", "loop_bias.sp", {"nbias_tau": tau})
+    expected = kick_settle_ns(float(tau[:-1])*1e-9)
+    assert float(figures["settle_kick_ns"]) == pytest.approx(expected, rel=0.02)
+    assert float(figures["settle_kick_out_ns"]) == pytest.approx(expected, rel=0.02)
+    assert float(figures["kick_peak_mv"]) == pytest.approx(700*(1 - math.exp(-1/float(tau[:-1]))), rel=0.02)
+
+
+def test_unsettled_line_reads_a_thousand(tmp_path):
+    figures, _ = run_deck(tmp_path, "loop.sp", "loop_bias.sp", {"nbias_tau": "30n"})
+    assert float(figures["settle_kick_ns"]) == 1000
+    assert float(figures["settle_kick_out_ns"]) == 1000
+
+
+def test_kick_inside_band_is_an_error(tmp_path):
+    # a line that never leaves the band shows a kick that did not arrive, so the figure is not made
+    figures, output = run_deck(tmp_path, "loop.sp", "loop_bias.sp", {"nbias_level": "1000"})
+    assert "settle_kick_ns" not in figures
+    assert "settle_kick_out_ns" not in figures

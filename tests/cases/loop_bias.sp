@@ -1,10 +1,12 @@
-* Stand-ins for the loop bench's headroom figures: every probed device sits on its own nodes at a
-* set Vds and overdrive, and is a level-1 NMOS, whose Vdsat is its overdrive (the kit's PMOS also
-* report Vds and Vdsat as magnitudes). The loop nodes are bare resistors: the bench's loop figures
+* Stand-ins for the loop bench's headroom and kick figures: every probed device sits on its own nodes
+* at a set Vds and overdrive, and is a level-1 NMOS, whose Vdsat is its overdrive (the kit's PMOS also
+* report Vds and Vdsat as magnitudes). The tail line is a resistor and capacitor to a set level, so a
+* kick decays with their time constant. The loop nodes are bare resistors: the bench's loop figures
 * are not read from this stand-in.
 .param shunt_vds=0.3 shunt_overdrive=0.1 ma_vds=0.3 ma_overdrive=0.1 mb_vds=0.3 mb_overdrive=0.1
 .param mirror_a_vds=0.3 mirror_a_overdrive=0.1 mirror_b_vds=0.3 mirror_b_overdrive=0.1
 .param cascode_a_vds=0.3 cascode_a_overdrive=0.1 cascode_b_vds=0.3 cascode_b_overdrive=0.1
+.param nbias_level=0.8 nbias_tau=2n
 
 .model standin_nmos nmos level=1 vto=0.5 kp=2e-4
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
@@ -47,8 +49,12 @@ rvr vr vss 1k
 rsense sense vss 1k
 rfollower follower_drain vss 1k
 rshunt_gate shunt_gate vss 1k
-rgate vg nbias 1k
-rnbias nbias vss 1k
+rdriver_drain driver_drain vss 1k
+rdriver_gate driver_gate vss 1k
+* TAIL LINE
+rnbias nbias line 1k
+vline line vss {nbias_level}
+cnbias nbias vss {nbias_tau/1k}
 rncas ncas vss 1k
 rda da vss 1k
 rdb db vss 1k
