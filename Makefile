@@ -34,9 +34,10 @@ tables: build/requirements.done
 # Outside CI: the bias op over temperature at ss and ff with res high and low, and full scale
 # over temperature at tt, recorded in doc/sweeps.md.
 TEMPERATURES := -40,-10,27,55,85
+SWEEPS_JOBS ?= 2
 sweeps: build/requirements.done
-	signoff sim sweeps/sweeps.toml bias --at temp=$(TEMPERATURES) | tee build/sweeps_bias.txt
-	signoff sim $(CONFIG) fs --corner tt --samples 0 --at temp=$(TEMPERATURES) | tee build/sweeps_fs.txt
+	signoff sim sweeps/sweeps.toml bias --at temp=$(TEMPERATURES) -j $(SWEEPS_JOBS) | tee build/sweeps_bias.txt
+	signoff sim $(CONFIG) fs --corner tt --samples 0 --at temp=$(TEMPERATURES) -j $(SWEEPS_JOBS) | tee build/sweeps_fs.txt
 	python3 scripts/sweeps.py build/sweeps_bias.txt build/sweeps_fs.txt > doc/sweeps.md
 
 # CROSSINGS

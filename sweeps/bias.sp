@@ -17,11 +17,14 @@ let mb_ua = @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id]*1e6
 let vr_mv = v(xdut.xbias.vr)*1e3
 let nbias_mv = v(xdut.nbias)*1e3
 let tail_ua = @m.xdut.xcore.xtail1.msky130_fd_pr__nfet_01v8[id]*1e6
+* main tail current over one unit's, IB being half of MA's current; 21 by design
+let tail_ratio = tail_ua/(ib_ua/2)
 let ptat_ua = @m.xdut.xptat.xwide.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "ib_ua = $&ib_ua"
 echo "vr_mv = $&vr_mv"
 echo "nbias_mv = $&nbias_mv"
 echo "tail_ua = $&tail_ua"
+echo "tail_ratio = $&tail_ratio"
 echo "ptat_ua = $&ptat_ua"
 set mb_ua = $&mb_ua
 set vr_mv = $&vr_mv
