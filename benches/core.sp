@@ -15,10 +15,11 @@ vsum sum 0 {vdd-0.22}
 vref ref 0 {vdd-0.22}
 
 * BIAS REFERENCES
-* nbias from one unit device at IB (6.4 uA/um on 8.6 um), ncas from the bias block's cascode diode
-* at IB/10, as the bias block feeds them
-ibias vdd nbias dc 55u
-xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=8.6 l=0.63 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+* nbias from one tail finger at 1.5 IB behind a cascode on ncas, as the bias block's line driver
+* holds it, and ncas from the bias block's cascode diode at IB/10; IB is 55 uA
+ibias vdd nbias dc 82.5u
+xbias_cascode nbias ncas bias_middle 0 sky130_fd_pr__nfet_01v8 w=12.9 l=0.15 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+xbias_finger bias_middle nbias 0 0 sky130_fd_pr__nfet_01v8 w=24.25 l=1.89 nf=1 ad=7.033 as=7.033 pd=49.08 ps=49.08
 icascode vdd ncas dc 5.5u
 xcascode_diode ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -26,7 +27,7 @@ xdut vcm vcm vcm sum ref nbias ncas vdd 0 lsq_core
 
 .control
 op
-let two_ib_ua = 2*@ibias[dc]*1e6
+let two_ib_ua = 2*@ibias[dc]/1.5*1e6
 let sum_ua = -i(vsum)*1e6
 let ref_ua = -i(vref)*1e6
 print two_ib_ua sum_ua ref_ua

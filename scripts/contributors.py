@@ -9,9 +9,10 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 # KIT MISMATCH
 # Threshold constants in V um. nfet_01v8 draws inside its corner shift, so the kit's length and
-# width factors of that shift scale its draw too.
+# width factors of that shift scale its draw too; the native's shift takes 1.37 times its draw.
 THRESHOLD = {
     "nfet_01v8": 3.356e-3,
+    "nfet_03v3_nvt": 6.0e-3,
     "nfet_01v8_lvt": 5.456e-3,
     "pfet_01v8": 5.856e-3,
     "pfet_01v8_lvt": 10.89e-3,
@@ -51,6 +52,7 @@ GROUPS = [
     ("PTAT mirror", ["xptat.xmirror_unit", "xptat.xmirror_wide", "xptat.xmirror_out"]),
     ("PTAT resistor", [r"xptat\.xdegenerate\d*"]),
     ("cascode reference", ["xbias.xncas_source", "xbias.xncas_diode"]),
+    ("tail line driver", [r"xbias\.xdriver_\w+"]),
 ]
 
 
@@ -133,6 +135,8 @@ def threshold_sigma(model, width, length):
     sigma = THRESHOLD[model]/math.sqrt(width*length)
     if model == "nfet_01v8":
         sigma *= (0.008*8/length + 0.992)*(0.035*7/width + 0.965)*(0.001*56/(width*length) + 0.999)
+    if model == "nfet_03v3_nvt":
+        sigma *= 1.37*(0.026*10/width + 0.974)
     return sigma
 
 
