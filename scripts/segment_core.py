@@ -10,7 +10,7 @@ DEVICE = re.compile(r"^(x\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$")
 
 
 def parameters(text):
-    return dict(item.split("=") for item in text.split())
+    return dict(item.split("=") for item in text.split("$")[0].split())
 
 
 def segment(line):
