@@ -36,9 +36,9 @@ set vr_op = $&vr_op
 set ptat_op = $&ptat_op
 
 * A dead PTAT cell leaves the main loop alive at a lower vr, equal in .op and transient, so an
-* .op with the PTAT branch under half its 1.3 uA design current fails both cases by itself
+* .op with the PTAT branch under half its 0.94 uA design current fails both cases by itself
 set dead = 0
-if $ptat_op lt 0.65e-6
+if $ptat_op lt 0.47e-6
   echo "startup: the .op has a dead PTAT cell"
   set dead = 1
 end

@@ -5,8 +5,8 @@
 * voltage near 69 mV at 27 C (about 1.27 Ut ln 8, nearly proportional to T from -40 to 85 C)
 xunit unit unit vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 80 um2, 0.38 mV sigma; 0.03 uA/um, gm/ID 23 (op at tt); L = 2 keeps the drain's pull on the threshold small
 xwide wide unit degenerate vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   $ eight units in one instance
-xdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=224   $ 54 kohm with its twin, 1.3 uA at 27 C; the divider's width, so that vr's PTAT share is a ratio of matched resistors
-xdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=224   $ two strips, 0.12% sigma
+xdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=310   $ 54 kohm with its twin, 1.3 uA at 27 C; the divider's width, so that vr's PTAT share is a ratio of matched resistors
+xdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=310   $ two strips, 0.12% sigma
 
 * PMOS MIRROR
 xmirror_unit unit wide vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ 320 um2, 0.33 mV sigma; 0.065 uA/um, gm/ID 10 (op at tt), so that wide stays 0.3 V above the resistor at ss_cold

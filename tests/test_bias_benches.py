@@ -65,7 +65,7 @@ def test_settling_elsewhere_fails_by_the_forty_microsecond_error(tmp_path):
 
 
 def test_dead_ptat_operating_point_fails_both_cases(tmp_path):
-    figures, output = run_deck(tmp_path, "startup.sp", "startup_bias.sp", {"ptat_current": "0.5u"})
+    figures, output = run_deck(tmp_path, "startup.sp", "startup_bias.sp", {"ptat_current": "0.4u"})
     assert "dead PTAT cell" in output
     assert float(figures["settle_pct"]) == 100
     assert float(figures["settle_late_pct"]) == 100

@@ -2,7 +2,7 @@
 * their own first-order lag. A share "elsewhere" of each is held by a state that the .op charges and
 * the supply ramp does not, so that the transient can settle off the .op. The probed devices are
 * level-1 NMOS whose gates are set so that they carry the wanted current exactly.
-.param sink_current=174u ptat_current=1.3u vr_level=0.086
+.param sink_current=174u ptat_current=0.94u vr_level=0.086
 .param sink_tau=2u vr_tau=2u ptat_tau=2u elsewhere=0
 
 .model standin_nmos nmos level=1 vto=0.5 kp=2e-4
