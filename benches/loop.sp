@@ -36,9 +36,9 @@ iprobe_driver 0 xbias.driver_drain dc 0 ac 0
 cfreeze vg 0 1e-18
 
 * GATE-CHARGE KICK
-* 0.7 pC into the tail line over 1 ns at 1 ns, and the same charge out at 41 ns: the tails' gate
+* 0.7 pC into the tail line over 1 ns at 1 ns, and the same charge out at 31 ns: the tails' gate
 * charge as they leave or enter triode
-ikick 0 nbias dc 0 pwl(0 0 1n 0 1.01n 0.7m 1.99n 0.7m 2n 0 41n 0 41.01n -0.7m 41.99n -0.7m 42n 0)
+ikick 0 nbias dc 0 pwl(0 0 1n 0 1.01n 0.7m 1.99n 0.7m 2n 0 31n 0 31.01n -0.7m 31.99n -0.7m 32n 0)
 
 * the cell sets a starting guess on vg; drive, a separate node behind the probe, needs its own
 .nodeset v(drive)=0.78
@@ -191,20 +191,21 @@ echo "pm_deg = $&pm_deg"
 echo "pm_vr_deg = $&pm_vr_deg"
 
 * KICK SETTLING
-* The time from each kick's start until nbias stays within 0.5% of the .op value. A line that is
-* still outside at the window's end reads 1000 ns, and one that never leaves the band fails its measure.
+* The time from each kick's start until nbias stays within 0.5% of the .op value, in a 30 ns window
+* each. A line still outside at the window's end reads 1000 ns, and one that never leaves the band
+* fails its measure.
 alter cfreeze = 1e-18
-tran 10p 80n 0 10p
+tran 50p 60n
 let error = abs(v(nbias) - $nbias_op)
 let band = 0.005*$nbias_op
-meas tran kick_in_last when error=band cross=last from=0 to=40n
-meas tran kick_out_last when error=band cross=last from=40n to=80n
-meas tran kick_in_peak max error from=0 to=40n
-meas tran kick_out_peak max error from=40n to=80n
-meas tran kick_in_end find error at=40n
-meas tran kick_out_end find error at=80n
+meas tran kick_in_last when error=band cross=last from=0 to=30n
+meas tran kick_out_last when error=band cross=last from=30n to=60n
+meas tran kick_in_peak max error from=0 to=30n
+meas tran kick_out_peak max error from=30n to=60n
+meas tran kick_in_end find error at=30n
+meas tran kick_out_end find error at=60n
 let settle_kick_ns = (kick_in_last - 1n)*1e9
-let settle_kick_out_ns = (kick_out_last - 41n)*1e9
+let settle_kick_out_ns = (kick_out_last - 31n)*1e9
 if kick_in_end gt band
   let settle_kick_ns = 1000
 end

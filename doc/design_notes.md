@@ -36,9 +36,10 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - A class-A pull-up took 30 to 144 ns to return charge drawn out of the line. The first cut, an LVT level-shifting follower into an LVT PMOS follower with a 10 uA pull-up, returned charge put in within 4.7 to 9 ns but drew 108.7 uA (scratch runs of the whole circuit with the driver's sizes stepped). With the native pull-up and a pull-down whose gate follows the finger's drain through 0.52 pF, both ways take 3.5 to 8.7 ns at 99.9 uA.
   - The copy's cascode at a third of cascode_a's width moved the copy by 3.3% at ss_cold, since the copy's drain sat 0.1 V over mirror_a's. It now has cascode_a's density (60/0.5).
   - Uncompensated, the loop had 0.3 deg: the finger's drain and the 10 pF line made two poles near 1 and 3 MHz. 13.4 kohm and 9.8 pF in series on the finger's drain hold it resistive above 1 MHz, which leaves the line the dominant pole. With 3 pF the slow pole-zero pair left about 4 mV after a kick and settling took 25 to 35 ns at ss_hot; 10 pF leaves about 1 mV. 14.7 kohm gave 71.7 to 80.8 deg at the five corners but 63.1 deg at the ff_cold_res_high crossing, where the high resistor corner raises the resistor as ff raises the gm; 13.4 kohm gives 66.6 deg there (`signoff sim sweeps/crossings.toml loop --corner ff_cold_res_high,ss_cold_high_supply,ss_hot,ff_hot,ss_cold,tt --samples 0 -j 2`).
-  - About 100 ohm is out of reach at this current. The loop's time constant is bounded near sqrt(C_line·C_drain/(gm_pair·gm_finger)), about 2 ns with the line's 10 pF, the drain's 0.1 pF and 10 uA in the pair; 1 ns needs four times the pair's gm, or a quarter of the drain's capacitance. After 0.7 pC over 1 ns, nbias peaks 51 to 57 mV and is back within 0.5% in 3.7 to 8.7 ns (3.5 to 8.0 ns for charge drawn out): inside the sleep mode's 20 ns, not its 5 ns goal.
+  - About 100 ohm is out of reach at this current. The loop's time constant is bounded near sqrt(C_line·C_drain/(gm_pair·gm_finger)), about 2 ns with the line's 10 pF, the drain's 0.1 pF and 10 uA in the pair; 1 ns needs four times the pair's gm, or a quarter of the drain's capacitance. After 0.7 pC over 1 ns, nbias peaks 51 to 57 mV and is back within 0.5% in 3.7 to 8.7 ns (3.5 to 8.1 ns for charge drawn out): inside the sleep mode's 20 ns, not its 5 ns goal.
   - The exact copy moves full scale and supply current. The tails copied IB 20.08 times at tt, about 21.1 at ss and 19.4 at ff; now 20.90 to 21.17 (make sweeps). At tt the tails and sinks draw 142 uA more, so supply current reads 3.615 mA against 3.373 mA, 99.9 uA of it the driver, and full scale 261.2 mV against 252.2. Full scale reads 231.3, 248.5, 273.4 and 252.5 mV at ss_cold, ss_hot, ff_hot and ff_cold (233.3, 249.0, 255.5 and 236.9 before): the old copy's drift had held ss up and ff down. beta at 0.0476 instead of 0.0484 re-centres tt at 252.6 mV and 3.463 mA, with ff_hot at 263.1 mV and ss_cold at 225.0 mV (a scratch copy of the tree), so no beta alone meets fs_typical and fs_corners: ss_cold to ff_hot now spans 1.18 against the rows' 1.17. beta stays until the core's resize, and the rows stand in signoff/pending.
   - Without the tail gates on vg, the bias loop reads 88.3 to 91.6 deg (82.2 to 89.0 before) with 31.0 to 34.7 dB of gain margin (34.7 to 41.6 dB before); the ring that the old 540 ohm line guarded against did not appear.
+  - The kick's transient first took the loop bench from 6.9 to 24 s at tt and 31 to 64 s at ss_cold (extracted core), at 10 ps steps over two 40 ns windows. At 50 ps over two 30 ns windows it takes 11.6 s at tt, and the settling figures move by at most 0.02 ns.
   - The core bench's own bias held nbias with a 0.63 um unit diode; it now uses a cascoded tail finger at 1.5 IB as the driver does, and the standing error reads 0.013 to 0.318% (ss_hot) against 0.049 to 0.241% (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2`).
   - Figures (lsq_core extracted, the other blocks schematic): `signoff sim signoff/leesquare.toml loop startup fs idd --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 2`; driver phase margin 79.2, 73.7, 82.4, 82.0 and 73.8 deg at tt, ss_cold, ss_hot, ff_hot and ff_cold; bias_settle 0.08 to 0.33% and bias_settle_late 0.0004 to 0.010%; the ff_cold_res_high crossing reads 240.4 mV of full scale (227.0 before), `signoff sim sweeps/crossings.toml loop startup fs envelope --corner ff_cold_res_high --samples 0 -j 2`, and the other five crossings 242.4 to 260.1 mV, with the driver's margin at least 69.0 deg and kicks settled within 12.4 ns (ss_hot_res_low, the slowest), `signoff sim sweeps/crossings.toml loop fs` at those crossings; the locked offset draw at ss_hot reads sigma 3.52% and mean + 3 sigma +11.10% (3.54% and +11.13% before), `signoff sim signoff/leesquare.toml offset --corner ss_hot -j 2`; swing 107.9 mV, envelope 849 MHz, flatness 0.58 dB, spur 35.3 dB and SNR 57.4 dB at tt, `signoff sim signoff/leesquare.toml swing envelope flat twotone snr --corner tt --samples 0 -j 2`.
 
