@@ -14,7 +14,7 @@ vcommon vcm 0 {0.9*vdd}
 * whole circuit. The replica's units carry IB against the main units' 21/11 IB, into a load 21/11
 * times RL, so its current counts 21/11 times.
 xload_sum vdd sum_load 0 sky130_fd_pr__res_high_po w=8.3 l=31.5
-xload_ref vdd ref_load 0 sky130_fd_pr__res_high_po w=8.3 l=61.37
+xload_ref vdd ref_load 0 sky130_fd_pr__res_high_po w=8.3 l=61.31
 vsum sum_load sum 0
 vref ref_load ref 0
 

@@ -63,7 +63,7 @@ xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.4 nf=1 ad=0.145 
 * the bottom is four strips in parallel, each four times as long: one strip of 31 um2 mismatched by
 * 0.37% sigma, which moved full scale by 2.6 mV sigma
 xdivider_top vref tap vss sky130_fd_pr__res_high_po w=0.69 l={(1-beta)*divider_length}   $ 455 kohm in all, 2.6 uA from vref
-xdivider_bottom1 tap vss vss sky130_fd_pr__res_high_po w=0.69 l={4*beta*divider_length}   $ 21 kohm seen at the tap: the PTAT current's 1.3 uA gives a third of vr
+xdivider_bottom1 tap vss vss sky130_fd_pr__res_high_po w=0.69 l={4*beta*divider_length}   $ 22 kohm seen at the tap: the PTAT current's 0.93 uA gives a quarter of vr
 xdivider_bottom2 tap vss vss sky130_fd_pr__res_high_po w=0.69 l={4*beta*divider_length}
 xdivider_bottom3 tap vss vss sky130_fd_pr__res_high_po w=0.69 l={4*beta*divider_length}
 xdivider_bottom4 tap vss vss sky130_fd_pr__res_high_po w=0.69 l={4*beta*divider_length}

@@ -14,9 +14,9 @@ xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=164.2 l=0.63 nf=20 ad=26.19 as=
 * MAIN TAILS
 * One finger, 24.25/1.89 at 1.5 IB, in main and replica tails alike, so the replica's 2 fingers copy the
 * main 14 at every corner; another length in the replica tails alone moved their copy by up to 3.6% of 2IB
-* over the corners. 8.5 times the unit's area a finger, for the replica tails' offset. The width sets IB
-* at tt; against the bias device's 0.63 um finger the copy follows the corner a little. Vdsat is 45 mV
-* above the unit finger's (0.21 V at tt), taken from the tails' headroom.
+* over the corners. 8.5 times the bias unit's area a finger, for the replica tails' offset. nbias comes
+* from one such finger at 1.5 IB in the bias block's line driver, so the tails copy IB 21 times at every
+* corner. Vdsat is 45 mV above the unit finger's (0.21 V at tt), taken from the tails' headroom.
 xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=339.5 l=1.89 nf=14 ad=49.228 as=56.26 pd=343.56 ps=392.64
 xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=339.5 l=1.89 nf=14 ad=49.228 as=56.26 pd=343.56 ps=392.64
 * cascodes at minimum length: Vdsat 0.07 V at 6.5 uA/um (tables). A wider or longer cascode loads

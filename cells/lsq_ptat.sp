@@ -5,7 +5,7 @@
 * voltage near 69 mV at 27 C (about 1.27 Ut ln 8, nearly proportional to T from -40 to 85 C)
 xunit unit unit vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 80 um2, 0.38 mV sigma; 0.03 uA/um, gm/ID 23 (op at tt); L = 2 keeps the drain's pull on the threshold small
 xwide wide unit degenerate vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   $ eight units in one instance
-xdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=310   $ 54 kohm with its twin, 1.3 uA at 27 C; the divider's width, so that vr's PTAT share is a ratio of matched resistors
+xdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=310   $ 75 kohm with its twin, 0.93 uA at 27 C; the divider's width, so that vr's PTAT share is a ratio of matched resistors. A third of vr held the hot corners up and the cold ones down once the line driver copied the tails exactly; a quarter centres them
 xdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=0.69 l=310   $ two strips, 0.12% sigma
 
 * PMOS MIRROR
