@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), the third those of a review of the first circuit and the amended plan (CR), the fourth those of a review of the drawn core, the model and the datasheet (LR), and the fifth those of a reading of the plan amended after it (AR). A case is closed only by the test or run named in its row; a case whose part is not built yet stays open, and its part stands in signoff/pending. Runs are named as in the README.
+The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), the third those of a review of the first circuit and the amended plan (CR), the fourth those of a review of the drawn core, the model and the datasheet (LR), the fifth those of a reading of the plan amended after it (AR), the sixth those of a review of the margins landing (RV), and the seventh those of a reading of the plan amended after that (OR). A case is closed only by the test or run named in its row; a case whose part is not built yet stays open, and its part stands in signoff/pending. Runs are named as in the README.
 
 First round
 -----------
@@ -267,3 +267,74 @@ Reading of the amended plan
      - LR-10's fix could not close it
      - The model bench fits b and c to the fs bench's own 3.5 GHz staircase read at the core's gates, and takes the transistors' full scale from the same run.
      - model_fullscale row (worst 1.62% at ss_cold), model_gain row (worst 0.36% at ss_hot), and model_range row, which the planted narrow-shifter fault must fail.
+
+Review of the margins landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - RV-1
+     - model_gain and model_fullscale read the model's own fit, since b and c come from the 3.5 GHz staircase of the same circuit and corner; the model's conversion over 3.1 to 4.8 GHz is compared with nothing.
+     - the model's agreement is untested
+     - Open: the model is held on the shape of its conversion at 3.1 and 4.8 GHz against whole-circuit tones (model_flat), and a planted slip in its own chain must fail that row.
+     - model_flat row and the model-chain fault (open, in signoff/pending).
+   * - RV-2
+     - The narrow-shifter patch said that model_gain must fail, while it aims at model_range.
+     - a fault's claim is false
+     - The patch's first lines now say that model_range must fail, and why model_gain does not move. The fault that tests the model's agreement comes with RV-1.
+     - The narrow-shifter fault in CI.
+   * - RV-3
+     - The 1.89 um tails copied IB from the 0.63 um bias devices 21.1 times at ss and 19.4 at ff, and full scale fell to 227.0 mV at the ff_cold_res_high crossing.
+     - a project row misses at a crossing
+     - nbias is the gate of one tail finger at 1.5 IB in a line driver in lsq_bias, so the tails copy IB 21 times at every corner.
+     - tail_copy row of ``make sweeps`` (TAILCOPY); ``make crossings`` (CROSSING).
+   * - RV-4
+     - offset_3sigma missed on its locked draw at three corners with sigma 2.44% on 200 samples, since a 30-sample sigma passes almost every draw only near 2.2%.
+     - a specification row unmet at sign-off
+     - n = 10 with the unit 21/11 times wider at the same tail current, RL at more than its area, the followers at 1.5 times theirs.
+     - offset_3sigma row at five corners (LOCKED); ``make offset-yield`` (YIELD); ``make contributors``.
+
+Reading of the amended plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - OR-1
+     - A replica grown with the unit carries about 0.31 mA more at n = 10 and breaks the supply row at tt.
+     - blocks supply_current at tt
+     - The replica keeps its n = 2 pairs at IB a unit and 3 IB a half; its load is 21/11 times RL for the same drop. The tails keep one finger, 14 main and 2 replica a side.
+     - supply_current and supply_margin rows at tt (SUPPLY); standing_current row of the drawn core at five corners (STANDING).
+   * - OR-2
+     - A narrow reference finger for the tails sits in another width bin, and at 8 uA it takes about 0.7 us to settle a gate-charge kick.
+     - misses its own copy; blocks the sleep mode's wake
+     - The line driver's input is a full 24.25/1.89 tail finger, cascoded at the tails' density, driving a class-AB pair on nbias; a 0.7 pC kick settles within 0.5% in 3.5 to 8.7 ns, not the 1 ns aimed at, which needs four times the pair's current.
+     - driver_loop_pm, driver_kick and driver_kick_out rows at five corners (DRIVER); tail_copy row of ``make sweeps``.
+   * - OR-3
+     - model_flat at 10% of conversion could not fail, since the band's whole shape is 0.5 to 0.6 dB.
+     - the model-chain fault cannot be caught
+     - Open, with RV-1: model_flat holds the shape within 0.25 dB.
+     - model_flat row and the model-chain fault (open, in signoff/pending).
+   * - OR-4
+     - n chosen on offset at ss_hot alone could land its cost on full scale at ss_cold and on 2f rejection at ff_cold.
+     - may miss fs_corners and harmonic_rejection
+     - n and the followers were chosen on a corner table of five candidates (the design notes, Shifter ratio and the replica's current); wider followers raise 2f rejection rather than lower it. Full scale is centred with beta and a quarter of vr from the PTAT current.
+     - fs_corners, harmonic_rejection, tail_headroom and sink_headroom rows at five corners (CORNERS); ``make crossings``.
+   * - OR-5
+     - Matching the replica's source-node capacitance per current to the main path's by area would cost offset, and clamps would put devices in the drawn core.
+     - reopens a drawn core
+     - Recorded for the sleep mode's route, which needs no device in lsq_core: the core bench prints each source node's capacitance, and the replica's per current is REPLICAC times the main path's.
+     - core bench figures main_source_ff, replica_source_ff and replica_over_main; the wake bench with the sleep mode (open, in signoff/pending).

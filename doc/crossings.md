@@ -6,23 +6,26 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ff_cold_res_high | ff_hot_low_supply_res_high | ff_hot_low_supply_res_low | ss_cold_high_supply | ss_cold_res_low | ss_hot_res_low |
 |---|---|---|---|---|---|---|---|
-| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 826.86 MHz | 679.73 MHz | 881.67 MHz | 819.24 MHz | 1039.8 MHz | 858.02 MHz |
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 227.01 mV | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
-| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.196 % | 0.21701 % | 0.072946 % | 0.20895 % | 0.12686 % | 0.08906 % |
-| Phase margin of the constant-overdrive bias loop | at least 60 | 89.189 deg | 86.442 deg | 84.034 deg | 88.681 deg | 87.153 deg | 83.102 deg |
-| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 227.01 mV | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
-| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | **227.01 mV, missed on the schematic** | 241.48 mV | 251.02 mV | 236.04 mV | 244.45 mV | 258.56 mV |
-| Envelope -3 dB bandwidth at every corner, 20% over the specification's 500 MHz | at least 600 | 826.86 MHz | 679.73 MHz | 881.67 MHz | 819.24 MHz | 1039.8 MHz | 858.02 MHz |
-| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 72.346 deg | 78.545 deg | 75.22 deg | 72.381 deg | 72.229 deg | 75.326 deg |
-| Phase margin of the vr loops, 65 deg at every corner, fast-cold included (LR-5, LR-7) | at least 65 | 72.346 deg | 78.545 deg | 75.22 deg | 72.381 deg | 72.229 deg | 75.326 deg |
-| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0015411 % | 0.0029831 % | 0.002837 % | 0.0014755 % | 0.0016079 % | 0.0025341 % |
-| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 449.43 mV | 114.65 mV | 116.99 mV | 560.89 mV | 207.83 mV | 228.05 mV |
-| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 481.45 mV | 480.63 mV | 448.05 mV | 349.15 mV | 351.17 mV | 321.35 mV |
-| Vds - Vdsat of the vr shunt, whose drain is vr (LR-7) | at least 0 | 36.071 mV | 26.295 mV | 26.225 mV | 35.46 mV | 35.031 mV | 25.873 mV |
-| Vds - Vdsat of MA, the bias pair's two-unit side (LR-7) | at least 0 | 506.84 mV | 313.96 mV | 313.34 mV | 489.69 mV | 137.92 mV | 296.8 mV |
-| Vds - Vdsat of MB, the bias pair's eight-unit side (LR-7) | at least 0 | 486.2 mV | 298.69 mV | 296.73 mV | 468.78 mV | 117.79 mV | 278.87 mV |
-| Least Vds - Vdsat of the bias pair's PMOS mirror (LR-7) | at least 0 | 187.23 mV | 218.45 mV | 276.16 mV | 176.35 mV | 161.63 mV | 263.62 mV |
-| Least Vds - Vdsat of the PMOS mirror's cascodes (LR-7) | at least 0 | 825.32 mV | 535.17 mV | 477.62 mV | 874.49 mV | 890.93 mV | 531.13 mV |
-| Bias error 2 us after a reference that settles 5 us after a 10 us supply ramp (LR-6) | at most 5 | 0.00036138 % | 0.03155 % | 0.0011647 % | 0.00034825 % | 0.011299 % | 0.0015379 % |
-| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 113.94 mV | 67.715 mV | 67.508 mV | 114.32 mV | 84.325 mV | 87.715 mV |
-| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 433.7 mV | 286.17 mV | 353.17 mV | 412.88 mV | 214.22 mV | 330.06 mV |
+| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 768.33 MHz | 635.92 MHz | 834.94 MHz | 769.52 MHz | 986.56 MHz | 812.78 MHz |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
+| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.46787 % | 0.60534 % | 0.19898 % | 0.48864 % | 0.37629 % | 0.26107 % |
+| Phase margin of the constant-overdrive bias loop | at least 60 | 92.475 deg | 89.191 deg | 87.947 deg | 92.218 deg | 90.476 deg | 87.397 deg |
+| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
+| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
+| Envelope -3 dB bandwidth at every corner, 20% over the specification's 500 MHz | at least 600 | 768.33 MHz | 635.92 MHz | 834.94 MHz | 769.52 MHz | 986.56 MHz | 812.78 MHz |
+| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 72.003 deg | 78.265 deg | 74.914 deg | 72.037 deg | 71.864 deg | 75.026 deg |
+| Phase margin of the vr loops, 65 deg at every corner, fast-cold included (LR-5, LR-7) | at least 65 | 72.003 deg | 78.265 deg | 74.914 deg | 72.037 deg | 71.864 deg | 75.026 deg |
+| Phase margin of the tails' line driver loop, with the tail and follower-sink gates on nbias | at least 60 | 65.715 deg | 78.617 deg | 85.493 deg | 69.283 deg | 80.407 deg | 87.987 deg |
+| Time for nbias to return within 0.5% after 0.7 pC into the tail line over 1 ns | at most 20 | 6.8466 ns | 8.9617 ns | 11.283 ns | 6.8931 ns | 4.6224 ns | 13.752 ns |
+| Time for nbias to return within 0.5% after 0.7 pC out of the tail line over 1 ns | at most 20 | 7.0361 ns | 6.5939 ns | 9.5836 ns | 7.3109 ns | 4.7588 ns | 13.376 ns |
+| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0015522 % | 0.0030625 % | 0.0028922 % | 0.0014856 % | 0.0016162 % | 0.0025954 % |
+| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 454.71 mV | 135.29 mV | 137.68 mV | 566.08 mV | 211.71 mV | 237.81 mV |
+| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 478.89 mV | 471.39 mV | 438.8 mV | 346.67 mV | 349.4 mV | 311.84 mV |
+| Vds - Vdsat of the vr shunt, whose drain is vr (LR-7) | at least 0 | 35.409 mV | 24.151 mV | 24.001 mV | 34.814 mV | 34.533 mV | 23.773 mV |
+| Vds - Vdsat of MA, the bias pair's two-unit side (LR-7) | at least 0 | 511.62 mV | 333.73 mV | 333.13 mV | 494.43 mV | 141.44 mV | 316.55 mV |
+| Vds - Vdsat of MB, the bias pair's eight-unit side (LR-7) | at least 0 | 491.02 mV | 317.04 mV | 315.19 mV | 473.56 mV | 121.31 mV | 297.62 mV |
+| Least Vds - Vdsat of the bias pair's PMOS mirror (LR-7) | at least 0 | 191.61 mV | 235.59 mV | 293.27 mV | 180.52 mV | 164.69 mV | 280.08 mV |
+| Least Vds - Vdsat of the PMOS mirror's cascodes (LR-7) | at least 0 | 822.04 mV | 522.82 mV | 465.2 mV | 871.18 mV | 888.53 mV | 517.72 mV |
+| Bias error 2 us after a reference that settles 5 us after a 10 us supply ramp (LR-6) | at most 5 | 0.00027262 % | 0.26998 % | 0.040834 % | 0.00031395 % | 0.027529 % | 0.0015095 % |
+| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 101.06 mV | 55.145 mV | 54.983 mV | 105.93 mV | 85.265 mV | 79.373 mV |
+| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 367.28 mV | 316.42 mV | 388.71 mV | 372.99 mV | 217.85 mV | 385.56 mV |

@@ -37,7 +37,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - The copy's cascode at a third of cascode_a's width moved the copy by 3.3% at ss_cold, since the copy's drain sat 0.1 V over mirror_a's. It now has cascode_a's density (60/0.5).
   - Uncompensated, the loop had 0.3 deg: the finger's drain and the 10 pF line made two poles near 1 and 3 MHz. 13.4 kohm and 9.8 pF in series on the finger's drain hold it resistive above 1 MHz, which leaves the line the dominant pole. With 3 pF the slow pole-zero pair left about 4 mV after a kick and settling took 25 to 35 ns at ss_hot; 10 pF leaves about 1 mV. 14.7 kohm gave 71.7 to 80.8 deg at the five corners but 63.1 deg at the ff_cold_res_high crossing, where the high resistor corner raises the resistor as ff raises the gm; 13.4 kohm gives 66.6 deg there (`signoff sim sweeps/crossings.toml loop --corner ff_cold_res_high,ss_cold_high_supply,ss_hot,ff_hot,ss_cold,tt --samples 0 -j 2`).
   - About 100 ohm is out of reach at this current. The loop's time constant is bounded near sqrt(C_line·C_drain/(gm_pair·gm_finger)), about 2 ns with the line's 10 pF, the drain's 0.1 pF and 10 uA in the pair; 1 ns needs four times the pair's gm, or a quarter of the drain's capacitance. After 0.7 pC over 1 ns, nbias peaks 51 to 57 mV and is back within 0.5% in 3.7 to 8.7 ns (3.5 to 8.1 ns for charge drawn out): inside the sleep mode's 20 ns, not its 5 ns goal.
-  - The exact copy moves full scale and supply current. The tails copied IB 20.08 times at tt, about 21.1 at ss and 19.4 at ff; now 20.90 to 21.17 (make sweeps). At tt the tails and sinks draw 142 uA more, so supply current reads 3.615 mA against 3.373 mA, 99.9 uA of it the driver, and full scale 261.2 mV against 252.2. Full scale reads 231.3, 248.5, 273.4 and 252.5 mV at ss_cold, ss_hot, ff_hot and ff_cold (233.3, 249.0, 255.5 and 236.9 before): the old copy's drift had held ss up and ff down. beta at 0.0476 instead of 0.0484 re-centres tt at 252.6 mV and 3.463 mA, with ff_hot at 263.1 mV and ss_cold at 225.0 mV (a scratch copy of the tree), so no beta alone meets fs_typical and fs_corners: ss_cold to ff_hot now spans 1.18 against the rows' 1.17. beta stays until the core's resize, and the rows stand in signoff/pending.
+  - The exact copy moves full scale and supply current. The tails copied IB 20.08 times at tt, about 21.1 at ss and 19.4 at ff; now 20.90 to 21.17 (make sweeps). At tt the tails and sinks draw 142 uA more, so supply current reads 3.615 mA against 3.373 mA, 99.9 uA of it the driver, and full scale 261.2 mV against 252.2. Full scale reads 231.3, 248.5, 273.4 and 252.5 mV at ss_cold, ss_hot, ff_hot and ff_cold (233.3, 249.0, 255.5 and 236.9 before): the old copy's drift had held ss up and ff down. beta at 0.0476 instead of 0.0484 re-centres tt at 252.6 mV and 3.463 mA, with ff_hot at 263.1 mV and ss_cold at 225.0 mV (a scratch copy of the tree), so no beta alone meets fs_typical and fs_corners: ss_cold to ff_hot now spans 1.18 against the rows' 1.17. beta stayed until the core's resize, which places full scale with beta and a smaller PTAT share (Shifter ratio and the replica's current).
   - Without the tail gates on vg, the bias loop reads 88.3 to 91.6 deg (82.2 to 89.0 before) with 31.0 to 34.7 dB of gain margin (34.7 to 41.6 dB before); the ring that the old 540 ohm line guarded against did not appear.
   - The kick's transient first took the loop bench from 6.9 to 24 s at tt and 31 to 64 s at ss_cold (extracted core), at 10 ps steps over two 40 ns windows. At 50 ps over two 30 ns windows it takes 11.6 s at tt, and the settling figures move by at most 0.02 ns.
   - The core bench's own bias held nbias with a 0.63 um unit diode; it now uses a cascoded tail finger at 1.5 IB as the driver does, and the standing error reads 0.013 to 0.318% (ss_hot) against 0.049 to 0.241% (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2`).
@@ -83,6 +83,26 @@ Each entry is a design failure met while building leesquare, with its cause and 
   - Attempt 6: attempt 5 with the tail finger at 24.25/1.89, 14 main and 2 replica fingers at 1.5 IB each, 8.5 times the unit's area a finger. The signed standing error reads -0.05, +0.14, +0.24, -0.18 and -0.24% of 2IB. The longer tails run at a lower gm/ID, so their sensitivities fall too (replica tails +0.81 against +0.97%/mV at ss_hot). Sigma 2.44% (95% interval 2.14 to 2.84%), mean +0.68%, -6.64/+8.01% at 3 sigma; this is a new draw, since the drawn core's device order changed. The costs: the core grows from 3009 to 4387 um^2 (the tail row is 24.25 um tall), the tails' gate area on nbias is 5.6 times as large (1470 against 260 um^2), which takes the bias loop's least phase margin from 86.8 to 82.1 deg (ff_hot; loop bench in the run of Input and output), and K at tt reads 1.916 V/V^2 against 1.934 in attempt 4, the sinks of attempt 5 included (fs bench). The tails' Vdsat rises by about 45 mV, so the least tail headroom falls from 108.5 to 84.8 mV (ss_cold); the fs bench's tail probe copies the new finger. The envelope stays at 666 MHz at ss_hot. Kept.
   - The contributor tables of the final circuit give a root sum of 2.58% at ss_hot and 2.26% at tt (`make contributors`, its steps run with -j 3, schematic), against 2.92% and 2.50% before. M1 and M2 alone hold 2.25% at ss_hot, and the followers 0.85%; neither moves without fT or envelope, so sigma at ss_hot stays near the 2.5% target rather than under it in expectation. `make offset-yield` on the final circuit gives sigma 2.44% at ss_hot (95% interval 2.22 to 2.71%) and 2.33% at ff_hot (2.12 to 2.58%) on 200 samples of seed 7, with mean ± 3 sigma at -6.89/+7.76% and -6.85/+7.13% (doc/offset_yield.md, extracted core). The target is met on this draw, but neither the interval nor the contributor table puts sigma at ss_hot under 2.5% with confidence.
 - **The locked draw misses offset_3sigma with attempt 6.** On the final circuit the locked 30 samples give sigma 3.10, 3.20, 3.54, 3.34 and 3.06% at tt, ss_cold, ss_hot, ff_hot and ff_cold, and mean + 3 sigma reaches +11.13% at ss_hot, +10.42% at ss_cold and +10.28% at ff_hot (samples run of `make datasheet`, extracted core). The same 30 seeds on the schematic give 2.17% at ss_hot, and seeds 31 to 100 on the extracted core 2.36 and 2.62% in windows of 30 (`signoff sim signoff/leesquare.toml offset --corner ss_hot --samples 100 -j 4`), so the locked draw is a wide one, not a second mechanism. Each extracted finger takes its own draw, and the tail change moved every later device's draw. A scratch op of each sample, reading the threshold of M1's and M2's extracted fingers against a run without mismatch, puts their spread in the locked draw at 1.75 and 1.92 mV and that of their sum, which sets the offset, at 2.95 mV, against 1.58, 1.58 and 2.23 mV expected; seeds 70001 to 70030 give 1.50, 1.84 and 2.40 mV. We kept attempt 6, whose sigma on 200 samples is the lowest of the attempts, rather than a circuit chosen for its draw, and list the row in signoff/pending with these figures. What is left is M1 and M2's area, which costs fT or current; the offset trim of the modes is the plan's answer.
+
+## Shifter ratio and the replica's current
+
+- **Offset sigma stuck near 2.44% at ss_hot** after attempt 6, with M1 and M2 holding 2.25% of the 2.58% root sum; their area was tied to the unit device, and the locked draw missed the row (the design review, RV-4). Attempt 7 trades the shifter ratio for the unit's width at the same tail current: n = 10, with M1 and M2 each two 8.21 um fingers (21/11 of the bias unit's 8.6 um, at its density) and the shifters twenty such fingers. The tails keep 21 IB a side, and the unit's area grows 1.91 times. On the schematic, 100 samples at ss_hot on seed 7 give sigma 2.23% before and 1.81% after, paired draw for draw (`signoff sim signoff/leesquare.toml offset --corner ss_hot --samples 100 --seed 7 --schematic -j 3` on each tree).
+- **A replica grown with the unit would break supply_current** (the design review, OR-1): 6·21/11 IB instead of 6 IB, about 0.31 mA more. The replica keeps its n = 2 pairs and its 3 IB a half, so its units carry IB against the main units' 21/11 IB, and its load in lsq_output is 21/11 times RL at the same width (2.45 against 1.28 kohm), for the same drop. lsq_output takes the load's length as a parameter, which leesquare sets for the replica's instance. The core bench now holds sum and ref through the kit's loads instead of fixed voltages, since the corner's resistor moves both, and weighs the replica's current by 21/11: with the drop at 2.85/23.0 it reads -0.12 to +0.18% of 2I_u over the five corners on the drawn core, within the 0.3% aim (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5`). The drop at 2.85/27.0 read up to +0.49% at ss_hot, and replica pairs at 1.89 um instead of 2.52 um spread the corners as widely (-0.2 to +1.0% before the drop was set again), so the replica stays long.
+- **Swing fell with n.** The shifters' source follows the gate by n/(n+1), so at n = 10 K per unit of the unit's k falls; RL at 2.0 kohm scaled by 11/21 gave K 1.58 V/V^2 against 2.00 at tt (schematic). RL is 1.28 kohm, 5.7/34.6 became 8.3/31.5, 261 um^2 against 197 um^2, and the drop on sum is 0.3 V instead of 0.22 V.
+- **The larger drop took the sinks' headroom at ss_cold** to 71 mV with the old 60/0.5 followers, under the 80 mV we keep after the later sleep switch's 36 mV. The followers now have 1.5 times the area (128/0.35, 45 um^2, 0.50 mV sigma against 0.67 mV), short and wide for a low Vgs: 90/0.5 of the same area left 109 mV and 128/0.35 leaves about 123 mV at ss_cold. The envelope at ss_hot reads about 630 MHz, against 600.
+- **Corner table** (schematic core, the bias before the tails' line driver, RL set per candidate for the same swing at tt, 100 samples at ss_hot on seed 7 for sigma, which pair draw for draw; commands of the form `signoff sim signoff/leesquare.toml fs swing idd --corner tt --samples 0 --schematic`, `signoff sim sweeps/crossings.toml fs --corner ff_cold_res_high --samples 0 --schematic`, flat at ff_cold, envelope at ss_hot and offset at ss_hot on each candidate's cells):
+
+  | Candidate | n | Followers | RL (ohm) | FS tt (mV) | FS ss_cold (mV) | FS ff_cold_res_high (mV) | 2f rejection ff_cold (dB) | Tail, sink headroom ss_cold (mV) | Sink headroom less 36 mV (mV) | Envelope ss_hot (MHz) | Supply tt (mA) | Offset sigma ss_hot (%) |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | A | 8 | 128/0.35 | 1138 | 252.7 | 233.0 | 229.7 | 24.6 | 83.5, 96.4 | 60 | 701 | 3.248 | 1.75 |
+  | B (chosen) | 10 | 128/0.35 | 1282 | 249.7 | 231.5 | 227.0 | 25.7 | 83.0, 122.8 | 87 | 657 | 3.247 | 1.81 |
+  | C | 12 | 128/0.35 | 1437 | 247.7 | 230.2 | 224.5 | 26.8 | 82.6, 139.9 | 104 | 618 | 3.247 | 1.89 |
+  | D | 10 | 60/0.5 | 1282 | 249.4 | 230.3 | 226.9 | 23.6 | 83.0, 89.0 | 53 | 805 | 3.247 | 1.84 |
+  | E | 10 | 90/0.5 | 1282 | 250.4 | 231.7 | 227.6 | 25.1 | 83.0, 106.2 | 70 | 692 | 3.247 | 1.80 |
+
+  n = 8 gains 0.06 points of sigma but leaves the sinks 60 mV after the sleep switch, and n = 12 loses 0.08 points and crowds the envelope. Wider followers load the summing node and lower its pole, so 2f rejection rises (23.6, 25.1 and 25.7 dB at ff_cold) rather than falling as the review expected. Every candidate reads under 230 mV at the ff_cold_res_high crossing on this bias; the tails' line driver answers that (Bias). The replica's load in this table was 61.37 um instead of the exact 61.31 um, which shifts every mean by about -0.2 points and leaves sigma alone.
+- **Full scale with the line driver.** With the tails copying IB 21 times at every corner, full scale on the resized core read 259.8, 231.0 and 272.7 mV at tt, ss_cold and ff_hot, and supply current 3.463 mA at tt (`signoff sim signoff/leesquare.toml fs idd swing loop --corner tt,ss_cold,ff_hot --samples 0 -j 8`, extracted core). beta alone could not place both ends inside 230 to 270 mV. With a third of vr from the PTAT current the cold corners sat low and the hot ones high, so the PTAT share went to a quarter (degeneration strips from 224 to 310 um) and beta to 0.0519: full scale reads 255.3, 234.1, 235.7, 258.4 and 257.4 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold, and supply current 3.386 mA at tt (`signoff sim signoff/leesquare.toml swing fs flat envelope twotone snr idd startup loop offset model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 8`, extracted core). A 280 um strip with beta 0.0505 left ss_cold at 232.2 mV.
+- **The dead-PTAT check fired on a live cell.** The startup bench took an .op with the PTAT branch under 0.65 uA, half of its old 1.3 uA, as dead; the smaller share runs 0.65 uA at ss_cold, so bias_settle read 100% there. The threshold is now half of the new 0.94 uA; a dead cell runs near 0.2 uA.
 
 ## Extracted core
 
