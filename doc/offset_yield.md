@@ -4,7 +4,7 @@ Offset at zero input over each sample's own full-scale output, from the offset b
 
 | Corner | Samples | Mean (%) | σ (%) | σ, 95% interval (%) | Mean - 3σ (%) | Mean + 3σ (%) | Limit (%) | Status | Lowest sample (%) | Highest sample (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 200 | +0.43 | 2.44 | 2.22 to 2.71 | -6.89 | +7.76 | ±10 | met | -6.20 (sample 70156) | +7.98 (sample 70113) |
-| ff_hot | 200 | +0.14 | 2.33 | 2.12 to 2.58 | -6.86 | +7.13 | ±10 | met | -6.00 (sample 70156) | +7.40 (sample 70113) |
+| ss_hot | 200 | -0.32 | 2.40 | 2.18 to 2.66 | -7.51 | +6.87 | ±10 | met | -5.98 (sample 70088) | +5.70 (sample 70171) |
+| ff_hot | 200 | -0.28 | 2.08 | 1.90 to 2.31 | -6.53 | +5.98 | ±10 | met | -5.17 (sample 70088) | +4.77 (sample 70171) |
 
 A sample is named by its ngspice seed: sample N ran in the run's folder spec/offset/C_sample_N with `.option seed=N`.
