@@ -13,8 +13,8 @@ vcommon vcm 0 {0.9*vdd}
 * The output stages' res_high_po loads, so that sum and ref follow the resistor corner as in the
 * whole circuit. The replica's units carry IB against the main units' 21/11 IB, into a load 21/11
 * times RL, so its current counts 21/11 times.
-xload_sum vdd sum_load 0 sky130_fd_pr__res_high_po w=8.3 l=31.5
-xload_ref vdd ref_load 0 sky130_fd_pr__res_high_po w=8.3 l=61.31
+xload_sum vdd sum_load 0 sky130_fd_pr__res_high_po w=8.3 l=32.64
+xload_ref vdd ref_load 0 sky130_fd_pr__res_high_po w=8.3 l=63.5
 vsum sum_load sum 0
 vref ref_load ref 0
 

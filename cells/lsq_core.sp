@@ -2,14 +2,16 @@
 
 * MAIN SQUARER
 * unit devices: gm/ID 10.7 and fT 2.8 GHz at 6.4 uA/um (tables), the bias unit's density
-* n = 10: the unit is 21/11 times the bias unit's width at its density, so the tails keep 21 IB a side
-* and the unit's area, its offset, grows as the shifters shrink. Two 8.21 um fingers, the shifters'
+* n = 10: the unit is 21/11 times the bias unit's W/L at its density, so the tails keep 21 IB a side
+* and the unit's area, its offset, grows as the shifters shrink. 0.75 um long, not the bias unit's
+* 0.63 um, for 1.42 times the area again: offset sigma fell from 2.40 to about 2.1% at ss_hot, for an
+* fT lower by about a third and 1.33 times the input capacitance. Two 9.775 um fingers, the shifters'
 * finger, so unit and shifter share one model bin.
-xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=16.42 l=0.63 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0   $ 10.3 um2, 1.05 mV sigma
-xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=16.42 l=0.63 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0
+xm1 sum gp source1 vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2 ad=2.835 as=5.67 pd=20.13 ps=40.26   $ 14.7 um2, 0.88 mV sigma
+xm2 sum gn source2 vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2 ad=2.835 as=5.67 pd=20.13 ps=40.26
 * shifters: n = 10 units in 20 fingers, one instance each; drains outside so the sources load source1 and source2 less
-xm3 vdd gn source1 vss sky130_fd_pr__nfet_01v8 w=164.2 l=0.63 nf=20 ad=26.19 as=23.81 pd=187.0 ps=170.0
-xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=164.2 l=0.63 nf=20 ad=26.19 as=23.81 pd=187.0 ps=170.0
+xm3 vdd gn source1 vss sky130_fd_pr__nfet_01v8 w=195.5 l=0.75 nf=20 ad=31.182 as=28.348 pd=221.43 ps=201.3
+xm4 vdd gp source2 vss sky130_fd_pr__nfet_01v8 w=195.5 l=0.75 nf=20 ad=31.182 as=28.348 pd=221.43 ps=201.3
 
 * MAIN TAILS
 * One finger, 24.25/1.89 at 1.5 IB, in main and replica tails alike, so the replica's 2 fingers copy the
@@ -30,16 +32,16 @@ xcascode2 source2 ncas tail2 vss sky130_fd_pr__nfet_01v8 w=180.6 l=0.15 nf=21 ad
 * drop. A replica grown with the unit would cost about 0.3 mA. The split depends only on the ratio
 * within each pair, so the replica's pairs need not share the unit's density. Four times the unit's
 * length, where the lower gm/ID also shrinks the current error of a millivolt.
-xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=16.42 l=2.52 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0   $ 41 um2, 0.52 mV sigma
-xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=16.42 l=2.52 nf=2 ad=2.381 as=4.762 pd=17.0 ps=34.0
-xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=32.84 l=2.52 nf=4 ad=4.762 as=7.143 pd=34.0 ps=51.0
-xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=32.84 l=2.52 nf=4 ad=4.762 as=7.143 pd=34.0 ps=51.0
+xm5 replica_drain vcm source3 vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2 ad=2.835 as=5.67 pd=20.13 ps=40.26   $ 49 um2, 0.48 mV sigma
+xm6 replica_drain vcm source4 vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2 ad=2.835 as=5.67 pd=20.13 ps=40.26
+xm7 vdd vcm source3 vss sky130_fd_pr__nfet_01v8 w=39.1 l=2.52 nf=4 ad=5.67 as=8.504 pd=40.26 ps=60.39
+xm8 vdd vcm source4 vss sky130_fd_pr__nfet_01v8 w=39.1 l=2.52 nf=4 ad=5.67 as=8.504 pd=40.26 ps=60.39
 * The shifters' drains sit a load drop above the units', so a shifter unit carries a little more than
 * its unit device, and the long n = 2 pair loses less of its current to that than the n = 10 pair. This
 * drop lowers the replica units' Vds until the replica's scaled current equals the main squarer's; as a
-* res_high_po it tracks the loads over the corners. The drawn core reads -0.12 to +0.11% of 2I_u
+* res_high_po it tracks the loads over the corners. The drawn core reads -0.15 to -0.02% of 2I_u
 * over the five corners with the loads in the core bench.
-xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=23.0   $ 2.87 kohm, 2.2 RL
+xreplica_drop ref replica_drain vss sky130_fd_pr__res_high_po w=2.85 l=17.5   $ 2.2 kohm, 1.6 RL
 
 * REPLICA TAILS
 xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2 ad=7.033 as=14.065 pd=49.08 ps=98.16   $ 92 um2, 0.35 mV sigma

@@ -8,18 +8,18 @@ import gdstk
 # name: drain, gate, source, finger width, length, fingers, current in IB; the schematic's sizes,
 # one row's devices share finger width
 DEVICES = {
-    "m1": ("sum", "gp", "source1", 8.21, 0.63, 2, 21 / 11),
-    "m2": ("sum", "gn", "source2", 8.21, 0.63, 2, 21 / 11),
-    "m3": ("vdd", "gn", "source1", 8.21, 0.63, 20, 210 / 11),
-    "m4": ("vdd", "gp", "source2", 8.21, 0.63, 20, 210 / 11),
+    "m1": ("sum", "gp", "source1", 9.775, 0.75, 2, 21 / 11),
+    "m2": ("sum", "gn", "source2", 9.775, 0.75, 2, 21 / 11),
+    "m3": ("vdd", "gn", "source1", 9.775, 0.75, 20, 210 / 11),
+    "m4": ("vdd", "gp", "source2", 9.775, 0.75, 20, 210 / 11),
     "tail1": ("tail1", "nbias", "vss", 24.25, 1.89, 14, 21),
     "tail2": ("tail2", "nbias", "vss", 24.25, 1.89, 14, 21),
     "cascode1": ("source1", "ncas", "tail1", 8.6, 0.15, 21, 21),
     "cascode2": ("source2", "ncas", "tail2", 8.6, 0.15, 21, 21),
-    "m5": ("replica_drain", "vcm", "source3", 8.21, 2.52, 2, 1),
-    "m6": ("replica_drain", "vcm", "source4", 8.21, 2.52, 2, 1),
-    "m7": ("vdd", "vcm", "source3", 8.21, 2.52, 4, 2),
-    "m8": ("vdd", "vcm", "source4", 8.21, 2.52, 4, 2),
+    "m5": ("replica_drain", "vcm", "source3", 9.775, 2.52, 2, 1),
+    "m6": ("replica_drain", "vcm", "source4", 9.775, 2.52, 2, 1),
+    "m7": ("vdd", "vcm", "source3", 9.775, 2.52, 4, 2),
+    "m8": ("vdd", "vcm", "source4", 9.775, 2.52, 4, 2),
     "tail3": ("tail3", "nbias", "vss", 24.25, 1.89, 2, 3),
     "tail4": ("tail4", "nbias", "vss", 24.25, 1.89, 2, 3),
     "cascode3": ("source3", "ncas", "tail3", 8.6, 0.15, 3, 3),
@@ -27,7 +27,7 @@ DEVICES = {
 }
 # name: terminals, width, length of the res_high_po body
 RESISTORS = {
-    "replica_drop": ("ref", "replica_drain", 2.85, 23.0),
+    "replica_drop": ("ref", "replica_drain", 2.85, 17.5),
 }
 RF_NETS = {"source1", "source2", "source3", "source4"}
 

@@ -129,7 +129,7 @@ def test_core_sides_from_schematic():
     text = open(os.path.join(CASES, "..", "..", "cells", "lsq_core.sp")).read()
     sides = bench.core_sides(text)
     assert [device for device, _, _ in sides["M1"]] == ["xm1"]
-    assert sides["M3"][0][1:] == (164.2, 0.63)
+    assert sides["M3"][0][1:] == (195.5, 0.75)
     assert bench.side_sigma(sides["M1"]) > bench.side_sigma(sides["M3"])
 
 
