@@ -1,7 +1,7 @@
 .subckt lsq_core gp gn vcm sum ref nbias ncas vdd vss
 
 * MAIN SQUARER
-* unit devices: gm/ID 10.7 and fT 2.8 GHz at 6.4 uA/um (tables), the bias unit's density
+* unit devices: gm/ID 10.9 and fT 2.0 GHz at 5.16 uA/um (tables), the bias unit's density per square
 * n = 10: the unit is 21/11 times the bias unit's W/L at its density, so the tails keep 21 IB a side
 * and the unit's area, its offset, grows as the shifters shrink. 0.75 um long, not the bias unit's
 * 0.63 um, for 1.42 times the area again: offset sigma fell from 2.40 to about 2.1% at ss_hot, for an

@@ -24,7 +24,7 @@ INTERFACE_FIGURES = ("common_mode_mv", "common_mode_half_mv", "rout_p_ohm", "rou
                      "psr_100mhz_half_db", "half_change_mv", "half_target_mv", "half_split_mv", "vref_ua")
 HALF_SCALE_TOLERANCE = 0.01
 TEMPERATURE_CORNERS = ["tt", "ss_hot", "ff_hot"]
-UNIT_DEVICE = ("nfet_01v8", "0.63")
+UNIT_DEVICE = ("nfet_01v8", "0.75")
 EXTRACTED_MARK = "* lsq_core, extracted by Magic"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -531,7 +531,7 @@ def characteristics(data):
         add(name, model[key], unit, limit_text(rows[row]), f"{MODEL_BENCH} bench, model run, {model['source']}")
 
     width, height = data["core_size"]
-    lines.append(f"| Unit device fT, nfet_01v8 at l = 0.63 µm and {data['unit_density']:g} µA/µm | | "
+    lines.append(f"| Unit device fT, nfet_01v8 at l = 0.75 µm and {data['unit_density']:g} µA/µm | | "
                  f"{data['unit_ft_ghz']:.2f} | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |")
     lines.append(f"| Core area, lsq_core as drawn ({width:.1f} x {height:.1f} µm) | | {width*height:.0f} | | µm² | none | "
                  f"layout GDS |")

@@ -13,13 +13,14 @@ DECK = ROOT / "sizing" / "tables.sp"
 BUILD = ROOT / "build" / "sizing"
 PLOT = ROOT / "doc" / "sizing.png"
 
-UNIT_DEVICE = ("nfet_01v8", 0.63)
-UNIT_WIDTH = 8.6
-UNIT_CURRENT = 50e-6
+UNIT_DEVICE = ("nfet_01v8", 0.75)
+UNIT_WIDTH = 9.775
+UNIT_CURRENT = 50.4e-6
 
 PLOTTED = [
     ("nfet_01v8", 0.15),
     ("nfet_01v8", 0.63),
+    ("nfet_01v8", 0.75),
     ("nfet_01v8", 2.0),
     ("nfet_01v8_lvt", 0.63),
     ("pfet_01v8", 0.63),
@@ -139,7 +140,7 @@ def plot(tables):
     right.set_ylabel("fT (GHz)")
     right.set_ylim(0.01, 200)
     left.legend(fontsize=6)
-    figure.suptitle("tt, 27 C, |Vds| = 0.9 V; dotted: unit device at 50 uA", fontsize=8)
+    figure.suptitle("tt, 27 C, |Vds| = 0.9 V; dotted: unit finger at 50 uA", fontsize=8)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)

@@ -4,7 +4,8 @@ sizing tables of the 1.8 V MOS devices, tt, 27 C, |Vds| = vdd/2
 .param vdd=1.8
 .temp 27
 
-* every device is 8.6 um wide, one finger, so the 0.63 um nfet_01v8 row is the unit device
+* every device is 8.6 um wide, one finger; the 0.63 um nfet_01v8 row is the bias unit and the 0.75 um
+* row the squarer's unit, both read at their own current density
 .param width=8.6
 .param area={0.29*width}
 .param perimeter={2*(width+0.29)}
@@ -15,6 +16,7 @@ vgn gn 0 0
 xnfet_150  dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15 ad={area} as={area} pd={perimeter} ps={perimeter}
 xnfet_500  dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.5  ad={area} as={area} pd={perimeter} ps={perimeter}
 xnfet_630  dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.63 ad={area} as={area} pd={perimeter} ps={perimeter}
+xnfet_750  dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.75 ad={area} as={area} pd={perimeter} ps={perimeter}
 xnfet_1000 dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1.0  ad={area} as={area} pd={perimeter} ps={perimeter}
 xnfet_2000 dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=2.0  ad={area} as={area} pd={perimeter} ps={perimeter}
 xnfet_4000 dn gn 0 0 sky130_fd_pr__nfet_01v8 w={width} l=4.0  ad={area} as={area} pd={perimeter} ps={perimeter}
@@ -49,7 +51,7 @@ set wr_vecnames
 
 * NMOS SWEEP
 * cgg leaves out the overlap, so the script adds cgso, cgdo and cgbo
-foreach instance xnfet_150 xnfet_500 xnfet_630 xnfet_1000 xnfet_2000 xnfet_4000
+foreach instance xnfet_150 xnfet_500 xnfet_630 xnfet_750 xnfet_1000 xnfet_2000 xnfet_4000
   foreach quantity id gm gds vth vdsat cgg cgso cgdo cgbo
     save @m.{$instance}.msky130_fd_pr__nfet_01v8[{$quantity}]
   end

@@ -183,7 +183,7 @@ def test_root_sums_per_corner(tmp_path):
 
 
 def test_transit_frequency_interpolates_on_log_density(tmp_path):
-    shutil.copy(os.path.join(CASES, "unit_device.csv"), tmp_path/"nfet_01v8_l0.63.csv")
+    shutil.copy(os.path.join(CASES, "unit_device.csv"), tmp_path/"nfet_01v8_l0.75.csv")
     assert datasheet.transit_frequency(str(tmp_path), 10.0) == pytest.approx(4.0)
     assert datasheet.transit_frequency(str(tmp_path), math.sqrt(10)) == pytest.approx(2.5)
     with pytest.raises(ValueError, match="outside"):
