@@ -6,26 +6,26 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ff_cold_res_high | ff_hot_low_supply_res_high | ff_hot_low_supply_res_low | ss_cold_high_supply | ss_cold_res_low | ss_hot_res_low |
 |---|---|---|---|---|---|---|---|
-| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 768.33 MHz | 635.92 MHz | 834.94 MHz | 769.52 MHz | 986.56 MHz | 812.78 MHz |
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
-| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.46787 % | 0.60534 % | 0.19898 % | 0.48864 % | 0.37629 % | 0.26107 % |
-| Phase margin of the constant-overdrive bias loop | at least 60 | 92.475 deg | 89.191 deg | 87.947 deg | 92.218 deg | 90.476 deg | 87.397 deg |
-| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
-| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 243.22 mV | 237.14 mV | 247.12 mV | 246.56 mV | 246.97 mV | 244.68 mV |
-| Envelope -3 dB bandwidth at every corner, 20% over the specification's 500 MHz | at least 600 | 768.33 MHz | 635.92 MHz | 834.94 MHz | 769.52 MHz | 986.56 MHz | 812.78 MHz |
-| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 72.003 deg | 78.265 deg | 74.914 deg | 72.037 deg | 71.864 deg | 75.026 deg |
-| Phase margin of the vr loops, 65 deg at every corner, fast-cold included (LR-5, LR-7) | at least 65 | 72.003 deg | 78.265 deg | 74.914 deg | 72.037 deg | 71.864 deg | 75.026 deg |
-| Phase margin of the tails' line driver loop, with the tail and follower-sink gates on nbias | at least 60 | 65.715 deg | 78.617 deg | 85.493 deg | 69.283 deg | 80.407 deg | 87.987 deg |
-| Time for nbias to return within 0.5% after 0.7 pC into the tail line over 1 ns | at most 20 | 6.8466 ns | 8.9617 ns | 11.283 ns | 6.8931 ns | 4.6224 ns | 13.752 ns |
-| Time for nbias to return within 0.5% after 0.7 pC out of the tail line over 1 ns | at most 20 | 7.0361 ns | 6.5939 ns | 9.5836 ns | 7.3109 ns | 4.7588 ns | 13.376 ns |
-| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0015522 % | 0.0030625 % | 0.0028922 % | 0.0014856 % | 0.0016162 % | 0.0025954 % |
-| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 454.71 mV | 135.29 mV | 137.68 mV | 566.08 mV | 211.71 mV | 237.81 mV |
-| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 478.89 mV | 471.39 mV | 438.8 mV | 346.67 mV | 349.4 mV | 311.84 mV |
-| Vds - Vdsat of the vr shunt, whose drain is vr (LR-7) | at least 0 | 35.409 mV | 24.151 mV | 24.001 mV | 34.814 mV | 34.533 mV | 23.773 mV |
-| Vds - Vdsat of MA, the bias pair's two-unit side (LR-7) | at least 0 | 511.62 mV | 333.73 mV | 333.13 mV | 494.43 mV | 141.44 mV | 316.55 mV |
-| Vds - Vdsat of MB, the bias pair's eight-unit side (LR-7) | at least 0 | 491.02 mV | 317.04 mV | 315.19 mV | 473.56 mV | 121.31 mV | 297.62 mV |
-| Least Vds - Vdsat of the bias pair's PMOS mirror (LR-7) | at least 0 | 191.61 mV | 235.59 mV | 293.27 mV | 180.52 mV | 164.69 mV | 280.08 mV |
-| Least Vds - Vdsat of the PMOS mirror's cascodes (LR-7) | at least 0 | 822.04 mV | 522.82 mV | 465.2 mV | 871.18 mV | 888.53 mV | 517.72 mV |
-| Bias error 2 us after a reference that settles 5 us after a 10 us supply ramp (LR-6) | at most 5 | 0.00027262 % | 0.26998 % | 0.040834 % | 0.00031395 % | 0.027529 % | 0.0015095 % |
-| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 101.06 mV | 55.145 mV | 54.983 mV | 105.93 mV | 85.265 mV | 79.373 mV |
-| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 367.28 mV | 316.42 mV | 388.71 mV | 372.99 mV | 217.85 mV | 385.56 mV |
+| Envelope -3 dB bandwidth of the whole circuit, 3.5 GHz carrier | at least 500 | 781.2 MHz | 648.39 MHz | 844.85 MHz | 776.67 MHz | 995.4 MHz | 815.21 MHz |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 243.38 mV | 235.79 mV | 246.39 mV | 245.38 mV | 248.29 mV | 243.17 mV |
+| Bias current error 2 us after a 10 us supply ramp | at most 5 | 0.47697 % | 0.5632 % | 0.201 % | 0.49731 % | 0.37463 % | 0.26935 % |
+| Phase margin of the constant-overdrive bias loop | at least 60 | 92.283 deg | 88.833 deg | 87.531 deg | 92.008 deg | 90.286 deg | 86.945 deg |
+| Full scale at every corner, within 0.8 to 1.2 times the full scale at tt | at least 205, at most 292.5 | 243.38 mV | 235.79 mV | 246.39 mV | 245.38 mV | 248.29 mV | 243.17 mV |
+| Full scale at every corner, within 8% of the 250 mV design centre | at least 230, at most 270 | 243.38 mV | 235.79 mV | 246.39 mV | 245.38 mV | 248.29 mV | 243.17 mV |
+| Envelope -3 dB bandwidth at every corner, 20% over the specification's 500 MHz | at least 600 | 781.2 MHz | 648.39 MHz | 844.85 MHz | 776.67 MHz | 995.4 MHz | 815.21 MHz |
+| Phase margin of the worse of the two loops that hold vr (regulator and flipped follower) | at least 60 | 72.084 deg | 78.323 deg | 74.976 deg | 72.119 deg | 71.903 deg | 75.088 deg |
+| Phase margin of the vr loops, 65 deg at every corner, fast-cold included (LR-5, LR-7) | at least 65 | 72.084 deg | 78.323 deg | 74.976 deg | 72.119 deg | 71.903 deg | 75.088 deg |
+| Phase margin of the tails' line driver loop, with the tail and follower-sink gates on nbias | at least 60 | 66.372 deg | 79.355 deg | 86.044 deg | 69.92 deg | 80.82 deg | 88.346 deg |
+| Time for nbias to return within 0.5% after 0.7 pC into the tail line over 1 ns | at most 20 | 6.9488 ns | 9.8068 ns | 12.201 ns | 6.9761 ns | 4.9493 ns | 14.562 ns |
+| Time for nbias to return within 0.5% after 0.7 pC out of the tail line over 1 ns | at most 20 | 7.0877 ns | 6.9386 ns | 10.091 ns | 7.3101 ns | 4.9102 ns | 14.14 ns |
+| MB's current times the vr stage's resistance, over vr (DR-3) | at most 5 | 0.0015712 % | 0.0031397 % | 0.0029607 % | 0.0015028 % | 0.0016351 % | 0.0026269 % |
+| Least Vds - Vdsat of the bias OTA's input pair (DR-1) | at least 0 | 463.68 mV | 146.43 mV | 148.93 mV | 574.98 mV | 220.39 mV | 243.1 mV |
+| Vds - Vdsat of the bias OTA's tail (DR-1) | at least 0 | 474.55 mV | 466.33 mV | 433.7 mV | 342.41 mV | 345.43 mV | 306.61 mV |
+| Vds - Vdsat of the vr shunt, whose drain is vr (LR-7) | at least 0 | 34.301 mV | 23.156 mV | 22.991 mV | 33.723 mV | 33.434 mV | 22.676 mV |
+| Vds - Vdsat of MA, the bias pair's two-unit side (LR-7) | at least 0 | 519.74 mV | 344.4 mV | 343.88 mV | 502.54 mV | 149.31 mV | 327.33 mV |
+| Vds - Vdsat of MB, the bias pair's eight-unit side (LR-7) | at least 0 | 499.21 mV | 326.95 mV | 325.21 mV | 481.72 mV | 129.15 mV | 307.8 mV |
+| Least Vds - Vdsat of the bias pair's PMOS mirror (LR-7) | at least 0 | 199.05 mV | 244.83 mV | 302.55 mV | 187.69 mV | 171.55 mV | 289.07 mV |
+| Least Vds - Vdsat of the PMOS mirror's cascodes (LR-7) | at least 0 | 816.46 mV | 516 mV | 458.31 mV | 865.48 mV | 883.11 mV | 510.29 mV |
+| Bias error 2 us after a reference that settles 5 us after a 10 us supply ramp (LR-6) | at most 5 | 0.00028777 % | 0.013788 % | 0.0020737 % | 0.00095627 % | 0.0311 % | 0.0037919 % |
+| Least Vds - Vdsat of the squarer tails and cascodes at full scale (DR-5) | at least 0 | 97.402 mV | 52.314 mV | 52.154 mV | 101.47 mV | 81.569 mV | 74.4 mV |
+| Least Vds - Vdsat of the follower sinks at full scale (DR-6) | at least 0 | 370.64 mV | 320.88 mV | 392.7 mV | 377.63 mV | 220.64 mV | 389.65 mV |

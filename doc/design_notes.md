@@ -88,8 +88,8 @@ Each entry is a design failure met while building leesquare, with its cause and 
 
 - **Offset sigma stuck near 2.44% at ss_hot** after attempt 6, with M1 and M2 holding 2.25% of the 2.58% root sum; their area was tied to the unit device, and the locked draw missed the row (the design review, RV-4). Attempt 7 trades the shifter ratio for the unit's width at the same tail current: n = 10, with M1 and M2 each two 8.21 um fingers (21/11 of the bias unit's 8.6 um, at its density) and the shifters twenty such fingers. The tails keep 21 IB a side, and the unit's area grows 1.91 times. On the schematic, 100 samples at ss_hot on seed 7 give sigma 2.23% before and 1.81% after, paired draw for draw (`signoff sim signoff/leesquare.toml offset --corner ss_hot --samples 100 --seed 7 --schematic -j 3` on each tree).
 - **A replica grown with the unit would break supply_current** (the design review, OR-1): 6·21/11 IB instead of 6 IB, about 0.31 mA more. The replica keeps its n = 2 pairs and its 3 IB a half, so its units carry IB against the main units' 21/11 IB, and its load in lsq_output is 21/11 times RL at the same width (2.45 against 1.28 kohm), for the same drop. lsq_output takes the load's length as a parameter, which leesquare sets for the replica's instance. The core bench now holds sum and ref through the kit's loads instead of fixed voltages, since the corner's resistor moves both, and weighs the replica's current by 21/11: with the drop at 2.85/23.0 it reads -0.12 to +0.18% of 2I_u over the five corners on the drawn core, within the 0.3% aim (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5`). The drop at 2.85/27.0 read up to +0.49% at ss_hot, and replica pairs at 1.89 um instead of 2.52 um spread the corners as widely (-0.2 to +1.0% before the drop was set again), so the replica stays long.
-- **Swing fell with n.** The shifters' source follows the gate by n/(n+1), so at n = 10 K per unit of the unit's k falls; RL at 2.0 kohm scaled by 11/21 gave K 1.58 V/V^2 against 2.00 at tt (schematic). RL is 1.28 kohm, 5.7/34.6 became 8.3/31.5, 261 um^2 against 197 um^2, and the drop on sum is 0.3 V instead of 0.22 V.
-- **The larger drop took the sinks' headroom at ss_cold** to 71 mV with the old 60/0.5 followers, under the 80 mV we keep after the later sleep switch's 36 mV. The followers now have 1.5 times the area (128/0.35, 45 um^2, 0.50 mV sigma against 0.67 mV), short and wide for a low Vgs: 90/0.5 of the same area left 109 mV and 128/0.35 leaves about 123 mV at ss_cold. The envelope at ss_hot reads about 630 MHz, against 600.
+- **Swing fell with n.** The shifters' source follows the gate by n/(n+1), so at n = 10 K per unit of the unit's k falls; RL at 2.0 kohm scaled by 11/21 gave K 1.58 V/V^2 against 2.00 at tt (schematic). RL went to 1.28 kohm (8.3/31.5, 261 um^2 against 197 um^2), and the drop on sum to about 0.3 V instead of 0.22 V.
+- **The larger drop took the sinks' headroom at ss_cold** to 71 mV with the old 60/0.5 followers, under the 80 mV we keep after the later sleep switch's 36 mV. The followers went to 1.5 times the area (128/0.35, 45 um^2, 0.50 mV sigma against 0.67 mV), short and wide for a low Vgs: 90/0.5 of the same area left 109 mV and 128/0.35 about 123 mV at ss_cold, with the envelope at ss_hot near 630 MHz.
 - **Corner table** (schematic core, the bias before the tails' line driver, RL set per candidate for the same swing at tt, 100 samples at ss_hot on seed 7 for sigma, which pair draw for draw; commands of the form `signoff sim signoff/leesquare.toml fs swing idd --corner tt --samples 0 --schematic`, `signoff sim sweeps/crossings.toml fs --corner ff_cold_res_high --samples 0 --schematic`, flat at ff_cold, envelope at ss_hot and offset at ss_hot on each candidate's cells):
 
   | Candidate | n | Followers | RL (ohm) | FS tt (mV) | FS ss_cold (mV) | FS ff_cold_res_high (mV) | 2f rejection ff_cold (dB) | Tail, sink headroom ss_cold (mV) | Sink headroom less 36 mV (mV) | Envelope ss_hot (MHz) | Supply tt (mA) | Offset sigma ss_hot (%) |
@@ -104,6 +104,8 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Full scale with the line driver.** With the tails copying IB 21 times at every corner, full scale on the resized core read 259.8, 231.0 and 272.7 mV at tt, ss_cold and ff_hot, and supply current 3.463 mA at tt (`signoff sim signoff/leesquare.toml fs idd swing loop --corner tt,ss_cold,ff_hot --samples 0 -j 8`, extracted core). beta alone could not place both ends inside 230 to 270 mV. With a third of vr from the PTAT current the cold corners sat low and the hot ones high, so the PTAT share went to a quarter (degeneration strips from 224 to 310 um) and beta to 0.0519: full scale reads 255.3, 234.1, 235.7, 258.4 and 257.4 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold, and supply current 3.386 mA at tt (`signoff sim signoff/leesquare.toml swing fs flat envelope twotone snr idd startup loop offset model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 8`, extracted core). A 280 um strip with beta 0.0505 left ss_cold at 232.2 mV.
 - **The dead-PTAT check fired on a live cell.** The startup bench took an .op with the PTAT branch under 0.65 uA, half of its old 1.3 uA, as dead; the smaller share runs 0.65 uA at ss_cold, so bias_settle read 100% there. The threshold is now half of the new 0.94 uA; a dead cell runs near 0.2 uA.
 
+- **Attempt 7 missed its sigma on the extracted core.** `make offset-yield` on the circuit above gave sigma 2.40% at ss_hot (95% interval 2.18 to 2.66%) and 2.08% at ff_hot (1.90 to 2.31%), mean -0.32 and -0.28%, against 2.44 and 2.33% before, while the locked 30 samples at ss_hot read sigma 2.27% and mean - 3 sigma -7.15% (`signoff sim signoff/leesquare.toml offset --corner ss_hot -j 8`). Two things ate the gain that the schematic runs showed. The smaller PTAT share took full scale at ss_hot from about 249 to 233 mV, and offset as a share of the full-scale output goes as the threshold error over full scale. The extracted core converts about 5% less at 3.5 GHz than the schematic, since the wider units load source1 and source2: the model bench's sigma reads 2.18% on the schematic and 2.32% extracted at ss_hot, with every device's contribution within 3% of the other's (`signoff sim signoff/leesquare.toml model --corner ss_hot --samples 0`, with and without --schematic). M1 and M2 still held two thirds of the variance.
+- **Attempt 8: the unit at 0.75 um.** Units, shifters and their fingers keep W/L at 0.75 um instead of 0.63 um (19.55/0.75 a unit, two 9.775 um fingers, 1.42 times the area), and the replica's fingers take the same 9.775 um width in the shared row. The longer unit runs a little further from the bias unit's threshold, so full scale rose 4.4% at every corner at the same beta; beta went to 0.0509, which lowers IB by about 8% and supply current to 3.215 mA at tt. K at 3.5 GHz fell 3.6%, so RL went to 1.33 kohm (8.3/32.64, 271 um^2), and the drop to 2.85/17.5, for a standing error of -0.15 to -0.02% of 2I_u over the five corners (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5`). The model bench's sigma at ss_hot fell from 2.32 to 2.07% (`signoff sim signoff/leesquare.toml model --corner ss_hot,tt,ff_hot,ss_cold,ff_cold --samples 0 -j 5`, extracted core). The costs: the unit's fT falls from 2.8 to 2.0 GHz (`make tables`), the input capacitance rises from about 455 to 605 fF at 3.1 GHz, and flatness from the source reads up to 2.85 dB at ss_cold against 3 dB. The envelope at ss_hot fell to 601 MHz with the 128/0.35 followers; followers of 110/0.4 (44 um^2) and a 25 fF filter capacitor instead of 34 fF return it to about 630 MHz and keep 125 mV of sink headroom at ss_cold (`signoff sim signoff/leesquare.toml envelope fs --corner ss_hot,ss_cold --samples 0 -j 4`).
 ## Extracted core
 
 - **Headroom probes lost their devices.** Extraction renumbers the core's devices, so `@m.xdut.xcore.xtail1[vdsat]` fails on the extracted core. One finger of each tail and cascode is now copied in the bench, with its terminals following the core's nets through controlled sources, and the startup bench reads the bias current at the follower sink.

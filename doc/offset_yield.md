@@ -4,7 +4,7 @@ Offset at zero input over each sample's own full-scale output, from the offset b
 
 | Corner | Samples | Mean (%) | σ (%) | σ, 95% interval (%) | Mean - 3σ (%) | Mean + 3σ (%) | Limit (%) | Status | Lowest sample (%) | Highest sample (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 200 | -0.32 | 2.40 | 2.18 to 2.66 | -7.51 | +6.87 | ±10 | met | -5.98 (sample 70088) | +5.70 (sample 70171) |
-| ff_hot | 200 | -0.28 | 2.08 | 1.90 to 2.31 | -6.53 | +5.98 | ±10 | met | -5.17 (sample 70088) | +4.77 (sample 70171) |
+| ss_hot | 200 | -0.91 | 2.35 | 2.14 to 2.61 | -7.96 | +6.14 | ±10 | met | -9.86 (sample 70111) | +4.76 (sample 70187) |
+| ff_hot | 200 | -0.68 | 2.11 | 1.92 to 2.34 | -7.01 | +5.65 | ±10 | met | -8.57 (sample 70111) | +4.33 (sample 70187) |
 
 A sample is named by its ngspice seed: sample N ran in the run's folder spec/offset/C_sample_N with `.option seed=N`.
