@@ -294,12 +294,12 @@ Review of the margins landing
      - The 1.89 um tails copied IB from the 0.63 um bias devices 21.1 times at ss and 19.4 at ff, and full scale fell to 227.0 mV at the ff_cold_res_high crossing.
      - a project row misses at a crossing
      - nbias is the gate of one tail finger at 1.5 IB in a line driver in lsq_bias, so the tails copy IB 21 times at every corner.
-     - tail_copy row of ``make sweeps`` (TAILCOPY); ``make crossings`` (CROSSING).
+     - tail_copy row of ``make sweeps`` (worst +1.08% of 21, ff with res high at 85 C); ``make crossings`` (243.4 mV at ff_cold_res_high).
    * - RV-4
      - offset_3sigma missed on its locked draw at three corners with sigma 2.44% on 200 samples, since a 30-sample sigma passes almost every draw only near 2.2%.
      - a specification row unmet at sign-off
-     - n = 10 with the unit 21/11 times wider at the same tail current, RL at more than its area, the followers at 1.5 times theirs.
-     - offset_3sigma row at five corners (LOCKED); ``make offset-yield`` (YIELD); ``make contributors``.
+     - n = 10 with the unit 21/11 times the bias unit's W/L at the same tail current, and 0.75 um long; RL above its old area, the followers at 1.5 times theirs.
+     - offset_3sigma row at five corners (met, worst -8.14% at ss_hot); ``make offset-yield`` (sigma 2.35% at ss_hot, interval 2.14 to 2.61%, over the 2.2% aim, which stays in signoff/pending); ``make contributors``.
 
 Reading of the amended plan
 ---------------------------
@@ -317,12 +317,12 @@ Reading of the amended plan
      - A replica grown with the unit carries about 0.31 mA more at n = 10 and breaks the supply row at tt.
      - blocks supply_current at tt
      - The replica keeps its n = 2 pairs at IB a unit and 3 IB a half; its load is 21/11 times RL for the same drop. The tails keep one finger, 14 main and 2 replica a side.
-     - supply_current and supply_margin rows at tt (SUPPLY); standing_current row of the drawn core at five corners (STANDING).
+     - supply_current and supply_margin rows at tt (3.214 mA, the driver's 0.1 mA included); standing_current row of the drawn core at five corners (-0.15 to -0.02% of 2I_u).
    * - OR-2
      - A narrow reference finger for the tails sits in another width bin, and at 8 uA it takes about 0.7 us to settle a gate-charge kick.
      - misses its own copy; blocks the sleep mode's wake
      - The line driver's input is a full 24.25/1.89 tail finger, cascoded at the tails' density, driving a class-AB pair on nbias; a 0.7 pC kick settles within 0.5% in 3.5 to 8.7 ns, not the 1 ns aimed at, which needs four times the pair's current.
-     - driver_loop_pm, driver_kick and driver_kick_out rows at five corners (DRIVER); tail_copy row of ``make sweeps``.
+     - driver_loop_pm, driver_kick and driver_kick_out rows at five corners (least 74.4 deg, 10.6 ns at worst); tail_copy row of ``make sweeps``.
    * - OR-3
      - model_flat at 10% of conversion could not fail, since the band's whole shape is 0.5 to 0.6 dB.
      - the model-chain fault cannot be caught
@@ -332,9 +332,9 @@ Reading of the amended plan
      - n chosen on offset at ss_hot alone could land its cost on full scale at ss_cold and on 2f rejection at ff_cold.
      - may miss fs_corners and harmonic_rejection
      - n and the followers were chosen on a corner table of five candidates (the design notes, Shifter ratio and the replica's current); wider followers raise 2f rejection rather than lower it. Full scale is centred with beta and a quarter of vr from the PTAT current.
-     - fs_corners, harmonic_rejection, tail_headroom and sink_headroom rows at five corners (CORNERS); ``make crossings``.
+     - fs_corners, harmonic_rejection, tail_headroom and sink_headroom rows at five corners (233.4 mV at ss_hot, 25.5 dB at ff_cold, 82 and 125 mV at ss_cold); ``make crossings``.
    * - OR-5
      - Matching the replica's source-node capacitance per current to the main path's by area would cost offset, and clamps would put devices in the drawn core.
      - reopens a drawn core
-     - Recorded for the sleep mode's route, which needs no device in lsq_core: the core bench prints each source node's capacitance, and the replica's per current is REPLICAC times the main path's.
+     - Recorded for the sleep mode's route, which needs no device in lsq_core: the core bench prints each source node's capacitance, and the replica's per current is 4.6 to 4.9 times the main path's (about 0.57 pF on 3 IB against 0.84 pF on 21 IB).
      - core bench figures main_source_ff, replica_source_ff and replica_over_main; the wake bench with the sleep mode (open, in signoff/pending).

@@ -32,75 +32,77 @@ One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq
 
 ## Results
 
-All figures come from two runs of 2026-12-21 on the same circuit: the datasheet runs (`make datasheet DATASHEET_JOBS=8`) and the CI run (`.ci/run` on a clean clone of the commit "Model fit takes every level once when its first range does not compress…", 21 min 27 s on 8 cores, `signoff run signoff/leesquare.toml` ending SIGNOFF OPEN with offset_3sigma pending, and `signoff run signoff/lsq_core.toml` ending SIGNOFF PASS). The 160 figures that both runs make are equal; fs_mismatch and standing_current come from the CI run alone. lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
+The figures come from runs of 2026-12-21 on one circuit: the datasheet runs (`make datasheet DATASHEET_JOBS=8`), the locked offset draw (`signoff sim signoff/leesquare.toml offset -j 8`), `make offset-yield`, and the core bench (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`). lsq_core is extracted from its drawn layout (capacitance only), and the other blocks are schematics with junction areas and estimated wire loads; signoff labels such a mixed netlist "schematic" in its tables. The model's rows come from the model bench on the same netlist. The corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low). doc/datasheet.md gives the same figures with their minimum and maximum over the corners.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| swing_tt: output change, 3.5 GHz tone at 250 mV peak | at least 100 mV | 107.8 mV | 107.8 mV | tt | met |
-| envelope_bw: envelope -3 dB bandwidth | at least 500 MHz | 842 MHz | 666 MHz | ss_hot | met |
-| fs_range: full-scale input range, peak differential | 200 to 300 mV | 252.2 mV | 233.3 mV | ss_cold | met |
-| flatness: conversion against 3.5 GHz, 3.1 to 4.8 GHz | at most 3 dB | 0.58 dB | 0.61 dB | ss_cold | met |
-| twotone_spur: 100 MHz tone over 200 MHz spur at 80% of full scale | at least 30 dB | 35.4 dB | 35.3 dB | ff_cold | met |
-| offset_3sigma: output DC at zero input over the sample's own full-scale output, 30 samples at every corner | within ±10% | mean +0.29%, σ 3.10% | +11.13% | ss_hot, mean + 3σ | unmet on the locked draw, pending |
-| snr: 500 MHz bandwidth, from .noise | at least 40 dB | 57.0 dB | 54.8 dB | ff_hot | met |
-| bias_settle: bias error 2 us after a 10 us ramp | at most 5% | 0.14% | 0.35% | ss_cold | met |
-| supply_current: at 1.8 V, typical | at most 3.6 mA | 3.373 mA | 3.373 mA | tt | met |
-| bias_loop_pm: phase margin of the bias loop | at least 60 deg | 85.9 deg | 82.2 deg | ff_hot | met |
-| model_gain: model against transistors, conversion gain at 3.5 GHz | at most 10% | 0.02% | 0.36% | ss_hot | met |
-| model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.58 dB | ff_cold | unmet, printed |
+| swing_tt: output change, 3.5 GHz tone at 250 mV peak | at least 100 mV | 109.0 mV | 109.0 mV | tt | met |
+| envelope_bw: envelope -3 dB bandwidth | at least 500 MHz | 812 MHz | 631 MHz | ss_hot | met |
+| fs_range: full-scale input range, peak differential | 200 to 300 mV | 255.7 mV | 233.4 mV | ss_hot | met |
+| flatness: conversion against 3.5 GHz, 3.1 to 4.8 GHz | at most 3 dB | 0.37 dB | 0.51 dB | ss_cold | met |
+| twotone_spur: 100 MHz tone over 200 MHz spur at 80% of full scale | at least 30 dB | 36.0 dB | 35.4 dB | ff_cold | met |
+| offset_3sigma: output DC at zero input over the sample's own full-scale output, 30 samples at every corner | within ±10% | σ 1.96% | -8.14% | ss_hot, mean - 3σ | met |
+| snr: 500 MHz bandwidth, from .noise | at least 40 dB | 57.6 dB | 54.4 dB | ss_hot | met |
+| bias_settle: bias error 2 us after a 10 us ramp | at most 5% | 0.35% | 0.80% | ss_cold | met |
+| supply_current: at 1.8 V, typical | at most 3.6 mA | 3.214 mA | 3.214 mA | tt | met |
+| bias_loop_pm: phase margin of the bias loop | at least 60 deg | 89.5 deg | 87.0 deg | ff_hot | met |
+| model_gain: model against transistors, conversion gain at 3.5 GHz | at most 10% | 0.68% | 1.24% | ss_hot | met |
+| model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.60 dB | ff_hot | unmet, printed |
 
-The offset row misses on its locked draw at ss_hot (+11.13%), ss_cold (+10.42%) and ff_hot (+10.28%), and is met at tt (+9.60%) and ff_cold (+9.41%). 200 samples at ss_hot on another seed give σ 2.44% (95% interval 2.22 to 2.71%) and -6.89 to +7.76% at 3σ, and 2.33% at ff_hot (doc/offset_yield.md, `make offset-yield`). The locked draw is a wide one of M1 and M2, whose area costs fT or current (doc/design_notes.md, Offset and its measurement), so the row stands in signoff/pending. The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic.
+The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic. The locked offset draw reads σ 1.96, 1.97, 2.45, 2.19 and 1.72% at tt, ss_cold, ss_hot, ff_hot and ff_cold. On 200 samples of another seed (doc/offset_yield.md, `make offset-yield`) σ is 2.35% at ss_hot (95% interval 2.14 to 2.61%) and 2.11% at ff_hot, with mean ± 3σ at -7.96/+6.14% and -7.01/+5.65%, over the 2.2% that the margins aim at; that aim stands in signoff/pending.
 
 Rows of our own, from the design reviews:
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| swing_margin: swing at tt | at least 105 mV | 107.8 mV | 107.8 mV | tt | met |
-| envelope_margin: envelope at every corner | at least 600 MHz | 842 MHz | 666 MHz | ss_hot | met |
-| fs_typical: full scale at tt | 243.75 to 256.25 mV | 252.2 mV | 252.2 mV | tt | met |
-| fs_spread: full scale at every corner | 205 to 292.5 mV | 252.2 mV | 233.3 mV | ss_cold | met |
-| fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 252.2 mV | 233.3 mV | ss_cold | met |
-| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | 240.8 to 262.5 mV | 223.6 mV | ss_cold, sample 2 | met |
-| flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 1.85 dB | 1.97 dB | ss_hot | met |
-| harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 31.1 dB | 27.4 dB | ff_cold | met |
-| supply_margin: supply current at tt | at most 3.42 mA | 3.373 mA | 3.373 mA | tt | met |
-| vr_loop_pm, vr_loop_margin: phase margin of the vr stage | at least 60, 65 deg | 74.3 deg | 68.2 deg | ff_cold | met |
-| vr_feedback: MB's current times the vr stage's resistance, over vr | at most 5% | 0.0019% | 0.0027% | ss_hot | met |
-| ota_headroom, ota_tail_headroom: bias OTA Vds - Vdsat | at least 0 mV | 341, 399 mV | 206, 353 mV | ss_cold, ss_hot | met |
-| shunt_headroom: vr shunt Vds - Vdsat | at least 0 mV | 30.5 mV | 26.0 mV | ss_hot | met |
-| ma_headroom, mb_headroom: bias pair Vds - Vdsat | at least 0 mV | 406, 388 mV | 139, 119 mV | ss_cold | met |
-| mirror_headroom, mirror_cascode_headroom: bias pair's PMOS mirror and cascodes | at least 0 mV | 233, 662 mV | 116, 399 mV | ss_cold, ff_hot | met |
-| bias_settle_late: bias error 2 us after a reference that settles 5 us after the supply | at most 5% | 0.0006% | 0.013% | ss_cold | met |
-| tail_headroom: squarer tails and cascodes at full scale | at least 0 mV | 96 mV | 85 mV | ss_cold | met |
-| sink_headroom: follower sinks at full scale | at least 0 mV | 404 mV | 127 mV | ss_cold | met |
-| model_spur_floor: two-tone spur from the model | at least 30 dB | 35.65 dB | 35.58 dB | ff_cold | met |
-| model_fullscale: the model's full scale against the transistors' | at most 5% | 0.86% | 1.62% | ss_cold | met |
-| model_range: the model's own full scale | 200 to 300 mV | 249.9 mV | 229.5 mV | ss_cold | met |
+| swing_margin: swing at tt | at least 105 mV | 109.0 mV | 109.0 mV | tt | met |
+| envelope_margin: envelope at every corner | at least 600 MHz | 812 MHz | 631 MHz | ss_hot | met |
+| fs_typical: full scale at tt | 243.75 to 256.25 mV | 255.7 mV | 255.7 mV | tt | met |
+| fs_spread: full scale at every corner | 205 to 292.5 mV | 255.7 mV | 233.4 mV | ss_hot | met |
+| fs_corners: full scale at every corner, within 8% of 250 mV | 230 to 270 mV | 255.7 mV | 233.4 mV | ss_hot | met |
+| fs_mismatch: full scale, 30 samples at every corner | 200 to 300 mV | 238.9 to 265.7 mV | 215.4 mV | ss_hot | met |
+| flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 2.63 dB | 2.85 dB | ss_cold | met |
+| harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 29.2 dB | 25.5 dB | ff_cold | met |
+| supply_margin: supply current at tt | at most 3.42 mA | 3.214 mA | 3.214 mA | tt | met |
+| vr_loop_pm, vr_loop_margin: phase margin of the vr stage | at least 60, 65 deg | 74.0 deg | 67.9 deg | ff_cold | met |
+| driver_loop_pm: phase margin of the tails' line driver | at least 60 deg | 80.3 deg | 74.4 deg | ss_cold | met |
+| driver_kick, driver_kick_out: nbias back within 0.5% after 0.7 pC into and out of the line | at most 20 ns | 7.0, 5.7 ns | 10.6, 9.6 ns | ss_hot | met |
+| vr_feedback: MB's current times the vr stage's resistance, over vr | at most 5% | 0.0020% | 0.0028% | ss_hot | met |
+| ota_headroom, ota_tail_headroom: bias OTA Vds - Vdsat | at least 0 mV | 363, 389 mV | 218, 338 mV | ss_cold, ss_hot | met |
+| shunt_headroom: vr shunt Vds - Vdsat | at least 0 mV | 27.9 mV | 22.9 mV | ss_hot | met |
+| ma_headroom, mb_headroom: bias pair Vds - Vdsat | at least 0 mV | 428, 408 mV | 150, 130 mV | ss_cold | met |
+| mirror_headroom, mirror_cascode_headroom: bias pair's PMOS mirror and cascodes | at least 0 mV | 252, 647 mV | 125, 377 mV | ss_cold, ff_hot | met |
+| bias_settle_late: bias error 2 us after a reference that settles 5 us after the supply | at most 5% | 0.0003% | 0.033% | ff_hot | met |
+| tail_headroom: squarer tails and cascodes at full scale | at least 0 mV | 81 mV | 75 mV | ss_hot | met |
+| sink_headroom: follower sinks at full scale | at least 0 mV | 414 mV | 125 mV | ss_cold | met |
+| model_spur_floor: two-tone spur from the model | at least 30 dB | 35.65 dB | 35.60 dB | ff_hot | met |
+| model_fullscale: the model's full scale against the transistors' | at most 5% | 0.18% | 2.28% | ff_cold | met |
+| model_range: the model's own full scale | 200 to 300 mV | 250.5 mV | 230.3 mV | ss_hot | met |
 
-The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - I(ref)| over 2IB at zero input, at most 1%) reads at most 0.24% (ff_cold, 0.241%; ss_hot 0.240%), and the core measures 83.8 by 52.3 um (4387 um²). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 415 mV.
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures CORE_SIZE. The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt.
 
-Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), where full scale reads 227.0 mV at ff_cold_res_high against fs_corners' 230 mV, a case that stands in signoff/pending; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The model's 40-point two-tone sweep runs about 1600 times faster than one transistor two-tone run, after about 30 s of fitting once a corner (doc/model_sweeps.md). The unit device's fT is 2.8 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
+Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
-signoff/pending lists the offset row's locked draw, the crossing above, and the parts not built yet: the core's common-centroid redraw with its placement test, swapped-finger fault and RC record, the sleep mode, and the drawing of the other leaves.
+signoff/pending lists the 2.2% offset aim, the model's shape row and its fault (the next issue), and the parts not built yet: the core's common-centroid redraw with its placement test, swapped-finger fault and RC record, the sleep mode, and the drawing of the other leaves.
 
 ## Hook-up
 
-The outputs are low-impedance followers behind an RC low-pass. Per corner, from the interface bench (`make datasheet`, extracted core):
+The outputs are low-impedance followers behind an RC low-pass. Per corner, from the interface and fs benches of `make datasheet` (extracted core):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output common mode, zero input (mV) | 734 | 464 | 594 | 970 | 853 |
-| Output resistance per output (ohm) | 629 | 586 | 760 | 653 | 491 |
-| Largest load per output for a 500 MHz envelope (fF) | 389 | 382 | 254 | 406 | 585 |
-| Conversion gain K at the pins, 3.5 GHz (V/V²) | 1.916 | 2.936 | 1.643 | 1.379 | 2.501 |
-| Full-scale output, 0.9·K·FS² (mV) | 109.7 | 143.8 | 91.6 | 80.9 | 126.3 |
-| Supply current, 250 mV tone (mA) | 3.373 | 4.015 | 2.876 | 3.075 | 4.298 |
-| vref current (uA) | 2.61 | 2.42 | 2.25 | 2.90 | 3.12 |
+| Output common mode, zero input (mV) | 741 | 460 | 629 | 991 | 832 |
+| Output resistance per output (ohm) | 587 | 553 | 743 | 611 | 447 |
+| Largest load per output for a 500 MHz envelope (fF) | 383 | 366 | 221 | 400 | 603 |
+| Conversion gain K at the pins, 3.5 GHz (V/V²) | 1.931 | 2.979 | 1.714 | 1.394 | 2.460 |
+| Full-scale output, 0.9·K·FS² (mV) | 113.6 | 147.6 | 84.1 | 82.8 | 148.1 |
+| Supply current, 250 mV tone (mA) | 3.214 | 3.819 | 2.510 | 2.892 | 4.421 |
+| vref current (uA) | 2.63 | 2.43 | 2.26 | 2.93 | 3.14 |
 
-- The next stage sees each output as about 0.5 to 0.76 kohm at a common mode of 0.46 to 0.97 V, so it must take that range at its input. Loads up to 254 fF per output keep the envelope at 500 MHz at every corner.
-- K spreads by 2.1 times over the corners (1.38 V/V² at ff_hot to 2.94 at ss_cold) and the full-scale output by 1.78 times (80.9 to 143.8 mV), so a detection threshold set in volts at the output stands at a share of full scale that moves by as much.
-- The output's rejection of a vdd ripple is 43 to 62 dB at 1 MHz and 31 to 46 dB at 100 MHz at zero input; the datasheet gives it at half of full scale too.
-- vref draws 2.25 to 3.12 uA into the vr divider; the benches feed it from 1.2 V through 100 ohm, and the startup bench raises it with vdd and also 5 us after vdd.
+- The next stage sees each output as about 0.45 to 0.74 kohm at a common mode of 0.46 to 0.99 V, so it must take that range at its input. Loads up to 221 fF per output keep the envelope at 500 MHz at every corner.
+- K spreads by 2.1 times over the corners (1.39 V/V² at ff_hot to 2.98 at ss_cold) and the full-scale output by 1.79 times (82.8 to 148.1 mV), so a detection threshold set in volts at the output stands at a share of full scale that moves by as much.
+- The output's rejection of a vdd ripple is 51 to 64 dB at 1 MHz but only 12 to 21 dB at 100 MHz at zero input (31 to 46 dB before the replica's load became 21/11 times RL, whose node now has about twice the signal node's time constant); no row holds it, and the datasheet gives it at half of full scale too.
+- vref draws 2.26 to 3.14 uA into the vr divider; the benches feed it from 1.2 V through 100 ohm, and the startup bench raises it with vdd and also 5 us after vdd.
 
 ## Model
 
@@ -121,7 +123,7 @@ Other targets, outside CI, each recording its results in doc/:
 |---|---|
 | `make layout`, `make layout_plot` | build/gds/lsq_core.gds from scripts/layout_core.py, and doc/lsq_core.png |
 | `make tables` | gm/ID, current density and fT tables of the kit's devices into build/sizing, and doc/sizing.png |
-| `make sweeps` | the bias over temperature at ss and ff with res high and low, and full scale over temperature at tt, into doc/sweeps.md |
+| `make sweeps` | the bias and the tails' copy of IB over temperature at ss and ff with res high and low, and full scale over temperature at tt, into doc/sweeps.md |
 | `make crossings` | loop, startup, fs and envelope at each crossing of the specification's ranges, into doc/crossings.md |
 | `make nqs` | fs and flat with M1 to M4 in three series channel segments, beside the same runs quasi-static, into doc/nqs.md |
 | `make contributors` | every device's threshold (or passive) stepped at tt and ss_hot, against the 30-sample σ, into doc/offset_contributors.md and doc/fullscale_contributors.md |

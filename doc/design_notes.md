@@ -106,6 +106,9 @@ Each entry is a design failure met while building leesquare, with its cause and 
 
 - **Attempt 7 missed its sigma on the extracted core.** `make offset-yield` on the circuit above gave sigma 2.40% at ss_hot (95% interval 2.18 to 2.66%) and 2.08% at ff_hot (1.90 to 2.31%), mean -0.32 and -0.28%, against 2.44 and 2.33% before, while the locked 30 samples at ss_hot read sigma 2.27% and mean - 3 sigma -7.15% (`signoff sim signoff/leesquare.toml offset --corner ss_hot -j 8`). Two things ate the gain that the schematic runs showed. The smaller PTAT share took full scale at ss_hot from about 249 to 233 mV, and offset as a share of the full-scale output goes as the threshold error over full scale. The extracted core converts about 5% less at 3.5 GHz than the schematic, since the wider units load source1 and source2: the model bench's sigma reads 2.18% on the schematic and 2.32% extracted at ss_hot, with every device's contribution within 3% of the other's (`signoff sim signoff/leesquare.toml model --corner ss_hot --samples 0`, with and without --schematic). M1 and M2 still held two thirds of the variance.
 - **Attempt 8: the unit at 0.75 um.** Units, shifters and their fingers keep W/L at 0.75 um instead of 0.63 um (19.55/0.75 a unit, two 9.775 um fingers, 1.42 times the area), and the replica's fingers take the same 9.775 um width in the shared row. The longer unit runs a little further from the bias unit's threshold, so full scale rose 4.4% at every corner at the same beta; beta went to 0.0509, which lowers IB by about 8% and supply current to 3.215 mA at tt. K at 3.5 GHz fell 3.6%, so RL went to 1.33 kohm (8.3/32.64, 271 um^2), and the drop to 2.85/17.5, for a standing error of -0.15 to -0.02% of 2I_u over the five corners (`signoff sim signoff/lsq_core.toml core --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5`). The model bench's sigma at ss_hot fell from 2.32 to 2.07% (`signoff sim signoff/leesquare.toml model --corner ss_hot,tt,ff_hot,ss_cold,ff_cold --samples 0 -j 5`, extracted core). The costs: the unit's fT falls from 2.8 to 2.0 GHz (`make tables`), the input capacitance rises from about 455 to 605 fF at 3.1 GHz, and flatness from the source reads up to 2.85 dB at ss_cold against 3 dB. The envelope at ss_hot fell to 601 MHz with the 128/0.35 followers; followers of 110/0.4 (44 um^2) and a 25 fF filter capacitor instead of 34 fF return it to about 630 MHz and keep 125 mV of sink headroom at ss_cold (`signoff sim signoff/leesquare.toml envelope fs --corner ss_hot,ss_cold --samples 0 -j 4`).
+- **Attempt 8 did not reach 2.2% either.** `make offset-yield` reads sigma 2.35% at ss_hot (95% interval 2.14 to 2.61%, mean -0.91%) and 2.11% at ff_hot (1.92 to 2.34%); without its lowest sample (-9.86%, sample 70111, whose full scale is 218 mV) ss_hot reads 2.27%. Attempts 7 and 8 draw different samples, since the wider fingers reorder the extracted devices. We keep attempt 8, whose sigma is the lower by the yield run and by the model bench, and list the 2.2% aim in signoff/pending. The locked 30 samples meet offset_3sigma at every corner, worst -8.14% at ss_hot with sigma 2.45% (`signoff sim signoff/leesquare.toml offset -j 8`). What is left is the unit's area again (n = 8 gained 3% of sigma on the schematic but leaves the sinks 60 mV at ss_cold) and the followers, which the envelope holds.
+- **Supply rejection at 100 MHz fell** to 12 to 21 dB at zero input, from 31 to 46 dB (interface bench of `make datasheet`, extracted core). The replica's load is 21/11 times RL with about twice its area, so the ref node's time constant is about twice the sum node's, and a vdd ripple no longer cancels between them above a few tens of megahertz; at 1 MHz the rejection is still 51 to 64 dB. No row holds it. A replica node of the signal node's time constant, a load of the signal's size on a replica at n = 1 or a capacitor on sum sized against the envelope, is left for the sleep mode's review, which reworks the replica's node anyway.
+
 ## Extracted core
 
 - **Headroom probes lost their devices.** Extraction renumbers the core's devices, so `@m.xdut.xcore.xtail1[vdsat]` fails on the extracted core. One finger of each tail and cascode is now copied in the bench, with its terminals following the core's nets through controlled sources, and the startup bench reads the bias current at the follower sink.
