@@ -79,7 +79,7 @@ Rows of our own, from the design reviews:
 | model_fullscale: the model's full scale against the transistors' | at most 5% | 0.18% | 2.28% | ff_cold | met |
 | model_range: the model's own full scale | 200 to 300 mV | 250.5 mV | 230.3 mV | ss_hot | met |
 
-The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures CORE_SIZE. The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt.
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures 89.6 by 53.5 um (4793 um², 4387 um² before). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt.
 
 Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 

@@ -56,59 +56,59 @@ Min and max are over every corner (tt, ss_cold, ss_hot, ff_hot, ff_cold), typica
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Full-scale input range, peak differential at the pins | 233 | 252 | 255 | mV | 200 to 300 (specification); 230 to 270 (project) | fs bench, corners run, extracted core |
-| Conversion gain K, 3.5 GHz | 1.38 | 1.92 | 2.94 | V/V² | none | fs bench, corners run, extracted core |
-| Full-scale output, 0.9·K·FS² | 80.9 | 110 | 144 | mV | none | fs bench, corners run, extracted core |
-| Output change, 3.5 GHz tone at 250 mV peak | 77.7 | 108 | 162 | mV | at least 100 at tt (specification) | swing bench, corners run, extracted core |
-| Envelope bandwidth, -3 dB | 666 | 842 | 1096 | MHz | at least 500 (specification) | envelope bench, corners run, extracted core |
-| Flatness, 3.1 to 4.8 GHz against 3.5 GHz, pin-referred | 0.504 | 0.582 | 0.609 | dB | at most 3 (specification) | flat bench, corners run, extracted core |
-| Flatness, source-referred | 1.57 | 1.85 | 1.97 | dB | at most 3 (project) | flat bench, corners run, extracted core |
-| Two-tone spur, 100 MHz tone over 200 MHz spur at 80% of full scale | 35.3 | 35.4 | 35.6 | dB | at least 30 (specification) | twotone bench, corners run, extracted core |
-| Second-harmonic rejection, worst tone of 3.1 to 4.8 GHz | 27.4 | 31.1 | 34.4 | dB | at least 20 (project) | flat bench, corners run, extracted core |
-| Input capacitance per pin, 3.1 GHz | 375 | 395 | 412 | fF | none | flat bench, corners run, extracted core |
-| Input capacitance per pin, 4.8 GHz | 398 | 420 | 437 | fF | none | flat bench, corners run, extracted core |
-| Supply current, 250 mV tone | 2.88 | 3.37 | 4.30 | mA | at most 3.6 at tt (specification) | idd bench, corners run, extracted core |
-| SNR, 500 MHz bandwidth, full-scale DC input, from .noise | 54.8 | 57.0 | 59.0 | dB | at least 40 (specification) | snr bench, corners run, extracted core |
-| Output noise, 10 kHz to 500 MHz, at full scale | 334 | 384 | 430 | µV rms | none | snr bench, corners run, extracted core |
-| Output common mode, zero input | 464 | 734 | 970 | mV | none | interface bench, interface run, extracted core |
-| Output resistance per output, 1 MHz | 491 | 629 | 760 | Ω | none | interface bench, interface run, extracted core |
-| Largest load per output for a 500 MHz envelope | 254 | 389 | 585 | fF | none; 100 fF in the benches | interface bench, interface run, extracted core |
-| Supply rejection, 1 MHz, zero input | 43.3 | 61.5 | 61.5 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 100 MHz, zero input | 30.9 | 40.3 | 45.5 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 1 MHz, half of full scale | 40.5 | 44.5 | 50.3 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 100 MHz, half of full scale | 31.1 | 40.0 | 45.2 | dB | none | interface bench, interface run, extracted core |
-| vref current | 2.25 | 2.61 | 3.12 | µA | none | interface bench, interface run, extracted core |
-| Output offset at zero input, of the sample's own full-scale output: least mean - 3σ, mean at tt, greatest mean + 3σ | -10.09 | 0.29 | 11.13 | % | -10 to 10 at mean ± 3σ (specification) | offset bench, samples run, extracted core |
-| Full scale of every mismatch sample | 223.5 | 252.9 (mean) | 266.2 | mV | 200 to 300 (project) | offset bench, samples run, extracted core |
-| Bias settling, 2 µs after a 10 µs supply ramp | 0.0699 | 0.135 | 0.349 | % | at most 5 (specification) | startup bench, corners run, extracted core |
-| Bias loop phase margin | 82.2 | 85.9 | 89.0 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
-| vr loops' phase margin, worse of two | 68.2 | 74.3 | 78.6 | deg | at least 60 (project) | loop bench, corners run, extracted core |
-| Model against transistors, conversion gain at 3.5 GHz | 0.0229 | 0.0229 | 0.361 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
-| Model against transistors, full scale | 0.119 | 0.863 | 1.62 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
-| Two-tone spur from the model | 35.6 | 35.6 | 35.7 | dB | at least 36, stretch (specification) | model bench, model run, model, fitted to block runs on the extracted core |
-| Unit device fT, nfet_01v8 8.6/0.63 at 6.4 µA/µm | | 2.80 | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |
-| Core area, lsq_core as drawn (83.8 x 52.3 µm) | | 4387 | | µm² | none | layout GDS |
+| Full-scale input range, peak differential at the pins | 233 | 256 | 259 | mV | 200 to 300 (specification); 230 to 270 (project) | fs bench, corners run, extracted core |
+| Conversion gain K, 3.5 GHz | 1.39 | 1.93 | 2.98 | V/V² | none | fs bench, corners run, extracted core |
+| Full-scale output, 0.9·K·FS² | 82.8 | 114 | 148 | mV | none | fs bench, corners run, extracted core |
+| Output change, 3.5 GHz tone at 250 mV peak | 78.7 | 109 | 165 | mV | at least 100 at tt (specification) | swing bench, corners run, extracted core |
+| Envelope bandwidth, -3 dB | 631 | 812 | 1052 | MHz | at least 500 (specification) | envelope bench, corners run, extracted core |
+| Flatness, 3.1 to 4.8 GHz against 3.5 GHz, pin-referred | 0.365 | 0.365 | 0.512 | dB | at most 3 (specification) | flat bench, corners run, extracted core |
+| Flatness, source-referred | 2.41 | 2.63 | 2.85 | dB | at most 3 (project) | flat bench, corners run, extracted core |
+| Two-tone spur, 100 MHz tone over 200 MHz spur at 80% of full scale | 35.4 | 36.0 | 36.3 | dB | at least 30 (specification) | twotone bench, corners run, extracted core |
+| Second-harmonic rejection, worst tone of 3.1 to 4.8 GHz | 25.5 | 29.2 | 32.5 | dB | at least 20 (project) | flat bench, corners run, extracted core |
+| Input capacitance per pin, 3.1 GHz | 572 | 593 | 609 | fF | none | flat bench, corners run, extracted core |
+| Input capacitance per pin, 4.8 GHz | 593 | 612 | 630 | fF | none | flat bench, corners run, extracted core |
+| Supply current, 250 mV tone | 2.51 | 3.21 | 4.42 | mA | at most 3.6 at tt (specification) | idd bench, corners run, extracted core |
+| SNR, 500 MHz bandwidth, full-scale DC input, from .noise | 54.4 | 57.6 | 60.8 | dB | at least 40 (specification) | snr bench, corners run, extracted core |
+| Output noise, 10 kHz to 500 MHz, at full scale | 333 | 382 | 457 | µV rms | none | snr bench, corners run, extracted core |
+| Output common mode, zero input | 460 | 741 | 991 | mV | none | interface bench, interface run, extracted core |
+| Output resistance per output, 1 MHz | 447 | 587 | 743 | Ω | none | interface bench, interface run, extracted core |
+| Largest load per output for a 500 MHz envelope | 221 | 383 | 603 | fF | none; 100 fF in the benches | interface bench, interface run, extracted core |
+| Supply rejection, 1 MHz, zero input | 51.4 | 55.4 | 63.8 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 100 MHz, zero input | 11.8 | 15.1 | 21.5 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 1 MHz, half of full scale | 36.5 | 41.1 | 48.0 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 100 MHz, half of full scale | 12.1 | 15.2 | 21.9 | dB | none | interface bench, interface run, extracted core |
+| vref current | 2.26 | 2.63 | 3.14 | µA | none | interface bench, interface run, extracted core |
+| Output offset at zero input, of the sample's own full-scale output: least mean - 3σ, mean at tt, greatest mean + 3σ | -8.14 | -0.52 | 6.59 | % | -10 to 10 at mean ± 3σ (specification) | offset bench, samples run, extracted core |
+| Full scale of every mismatch sample | 215.4 | 251.2 (mean) | 271.7 | mV | 200 to 300 (project) | offset bench, samples run, extracted core |
+| Bias settling, 2 µs after a 10 µs supply ramp | 0.184 | 0.349 | 0.800 | % | at most 5 (specification) | startup bench, corners run, extracted core |
+| Bias loop phase margin | 87.0 | 89.5 | 91.3 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
+| vr loops' phase margin, worse of two | 67.9 | 74.0 | 78.4 | deg | at least 60 (project) | loop bench, corners run, extracted core |
+| Model against transistors, conversion gain at 3.5 GHz | 0.205 | 0.677 | 1.24 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, full scale | 0.178 | 0.178 | 2.28 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
+| Two-tone spur from the model | 35.6 | 35.7 | 35.7 | dB | at least 36, stretch (specification) | model bench, model run, model, fitted to block runs on the extracted core |
+| Unit device fT, nfet_01v8 at l = 0.75 µm and 5.16 µA/µm | | 1.98 | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |
+| Core area, lsq_core as drawn (89.6 x 53.5 µm) | | 4793 | | µm² | none | layout GDS |
 
 The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with one whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5).
 
-The unit device's fT of 2.80 GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run (119.1 µA in MA's two units, 6.93 µA/µm) the tables give 2.91 GHz.
+The unit device's fT of 1.98 GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run (105.6 µA in MA's two units, 6.14 µA/µm) the tables give 2.16 GHz.
 
 ## Figures per corner
 
-The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. K runs from 1.38 V/V² at ff_hot to 2.94 V/V² at ss_cold, a ratio of 2.13, and the full-scale output from 80.9 mV at ff_hot to 144 mV at ss_cold, a ratio of 1.78; a detection threshold set in volts at the output moves by as much over the corners. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (the Offset contributors and Full-scale contributors records) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
+The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. K runs from 1.39 V/V² at ff_hot to 2.98 V/V² at ss_cold, a ratio of 2.14, and the full-scale output from 82.8 mV at ff_hot to 148 mV at ff_cold, a ratio of 1.79; a detection threshold set in volts at the output moves by as much over the corners. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (the Offset contributors and Full-scale contributors records) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain K (V/V²) | 1.916 | 2.936 | 1.643 | 1.379 | 2.501 | fs bench, corners run, extracted core |
-| Full scale (mV) | 252.2 | 233.3 | 248.9 | 255.4 | 236.9 | fs bench, corners run, extracted core |
-| Full-scale output, 0.9·K·FS² (mV) | 109.7 | 143.8 | 91.6 | 80.9 | 126.3 | fs bench, corners run, extracted core |
-| Supply current (mA) | 3.373 | 4.015 | 2.876 | 3.075 | 4.298 | idd bench, corners run, extracted core |
-| Offset mean (%) | 0.29 | 0.82 | 0.52 | 0.24 | 0.24 | offset bench, samples run, extracted core |
-| Offset σ (%) | 3.10 | 3.20 | 3.54 | 3.34 | 3.06 | offset bench, samples run, extracted core |
-| Offset mean - 3σ, mean + 3σ (%) | -9.02, 9.60 | -8.77, 10.42 | -10.09, 11.13 | -9.79, 10.28 | -8.94, 9.41 | offset bench, samples run, extracted core |
+| Conversion gain K (V/V²) | 1.931 | 2.979 | 1.714 | 1.394 | 2.460 | fs bench, corners run, extracted core |
+| Full scale (mV) | 255.7 | 234.6 | 233.4 | 256.9 | 258.7 | fs bench, corners run, extracted core |
+| Full-scale output, 0.9·K·FS² (mV) | 113.6 | 147.6 | 84.1 | 82.8 | 148.1 | fs bench, corners run, extracted core |
+| Supply current (mA) | 3.214 | 3.819 | 2.510 | 2.892 | 4.421 | idd bench, corners run, extracted core |
+| Offset mean (%) | -0.52 | -0.32 | -0.78 | -0.55 | -0.32 | offset bench, samples run, extracted core |
+| Offset σ (%) | 1.96 | 1.97 | 2.45 | 2.19 | 1.72 | offset bench, samples run, extracted core |
+| Offset mean - 3σ, mean + 3σ (%) | -6.41, 5.37 | -6.24, 5.60 | -8.14, 6.59 | -7.11, 6.01 | -5.49, 4.85 | offset bench, samples run, extracted core |
 | Offset contributors' root sum | 2.26 % | no run | 2.58 % | no run | no run | make contributors, schematic |
-| Full-scale σ of the samples (mV) | 5.77 | 4.67 | 5.92 | 6.18 | 5.47 | offset bench, samples run, extracted core |
-| Full-scale contributors' root sum | 5.17 mV | no run | 5.29 mV | no run | no run | make contributors, schematic |
+| Full-scale σ of the samples (mV) | 7.47 | 5.66 | 6.74 | 7.75 | 7.39 | offset bench, samples run, extracted core |
+| Full-scale contributors' root sum | 5.16 mV | no run | 5.29 mV | no run | no run | make contributors, schematic |
 | Samples | 30 | 30 | 30 | 30 | 30 | offset bench, samples run, extracted core |
 
 ## Output interface
@@ -126,21 +126,21 @@ We state the outputs as they meet the next stage (the design review, LR-8). Ever
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output common mode, zero input (mV) | 734 | 464 | 594 | 970 | 853 |
-| Output common mode, half of full scale (mV) | 718 | 444 | 581 | 959 | 835 |
-| Output resistance, outp (Ω) | 629 | 586 | 760 | 653 | 491 |
-| Output resistance, outn (Ω) | 629 | 586 | 760 | 653 | 491 |
-| Largest load per output for a 500 MHz envelope (fF) | 389 | 382 | 254 | 406 | 585 |
-| Envelope path's -3 dB frequency at 100 fF, small-signal (MHz) | 843 | 788 | 672 | 911 | 1100 |
-| Envelope bench's -3 dB bandwidth at 100 fF (MHz) | 842 | 787 | 666 | 911 | 1096 |
-| Supply rejection, 1 MHz, zero input (dB) | 61.5 | 43.3 | 55.2 | 61.0 | 59.3 |
-| Supply rejection, 100 MHz, zero input (dB) | 40.3 | 34.6 | 30.9 | 45.5 | 44.2 |
-| Gate split for half of full scale (mV) | 77.2 | 73.0 | 74.0 | 77.1 | 74.9 |
-| Supply rejection, 1 MHz, half of full scale (dB) | 44.5 | 50.3 | 48.9 | 45.8 | 40.5 |
-| Supply rejection, 100 MHz, half of full scale (dB) | 40.0 | 35.1 | 31.1 | 45.2 | 45.1 |
-| vref current (µA) | 2.61 | 2.42 | 2.25 | 2.90 | 3.12 |
+| Output common mode, zero input (mV) | 741 | 460 | 629 | 991 | 832 |
+| Output common mode, half of full scale (mV) | 726 | 439 | 618 | 980 | 811 |
+| Output resistance, outp (Ω) | 587 | 553 | 743 | 611 | 447 |
+| Output resistance, outn (Ω) | 587 | 553 | 743 | 611 | 447 |
+| Largest load per output for a 500 MHz envelope (fF) | 383 | 366 | 221 | 400 | 603 |
+| Envelope path's -3 dB frequency at 100 fF, small-signal (MHz) | 792 | 733 | 620 | 857 | 1035 |
+| Envelope bench's -3 dB bandwidth at 100 fF (MHz) | 812 | 735 | 631 | 878 | 1052 |
+| Supply rejection, 1 MHz, zero input (dB) | 55.4 | 51.4 | 63.8 | 54.6 | 55.0 |
+| Supply rejection, 100 MHz, zero input (dB) | 15.1 | 11.8 | 16.1 | 17.5 | 21.5 |
+| Gate split for half of full scale (mV) | 73.7 | 70.3 | 65.5 | 72.1 | 77.9 |
+| Supply rejection, 1 MHz, half of full scale (dB) | 41.1 | 40.0 | 48.0 | 43.5 | 36.5 |
+| Supply rejection, 100 MHz, half of full scale (dB) | 15.2 | 12.1 | 16.2 | 17.6 | 21.9 |
+| vref current (µA) | 2.63 | 2.43 | 2.26 | 2.93 | 3.14 |
 
-A vdd ripple of 10 mV at 100 MHz gives at most 0.31% of the full-scale output at zero input (ss_hot) and 0.30% at half of full scale (ss_hot).
+A vdd ripple of 10 mV at 100 MHz gives at most 1.86% of the full-scale output at zero input (ss_hot) and 1.84% at half of full scale (ss_hot).
 
 ## Plots
 
@@ -168,7 +168,7 @@ Offset of the 30 transistor samples at each corner (offset bench, samples run, e
 
 ![Offset histogram](datasheet_offset.png)
 
-The drawn core, 83.8 by 52.3 µm (layout GDS, `make layout_plot`):
+The drawn core, 89.6 by 53.5 µm (layout GDS, `make layout_plot`):
 
 ![lsq_core](lsq_core.png)
 
