@@ -106,9 +106,9 @@ The output stage's full-scale output and K are not bounded by the specification,
 | Offset mean (%) | -0.52 | -0.32 | -0.78 | -0.55 | -0.32 | offset bench, samples run, extracted core |
 | Offset σ (%) | 1.96 | 1.97 | 2.45 | 2.19 | 1.72 | offset bench, samples run, extracted core |
 | Offset mean - 3σ, mean + 3σ (%) | -6.41, 5.37 | -6.24, 5.60 | -8.14, 6.59 | -7.11, 6.01 | -5.49, 4.85 | offset bench, samples run, extracted core |
-| Offset contributors' root sum | 2.26 % | no run | 2.58 % | no run | no run | make contributors, schematic |
+| Offset contributors' root sum | 1.63 % | no run | 2.01 % | no run | no run | make contributors, schematic |
 | Full-scale σ of the samples (mV) | 7.47 | 5.66 | 6.74 | 7.75 | 7.39 | offset bench, samples run, extracted core |
-| Full-scale contributors' root sum | 5.16 mV | no run | 5.29 mV | no run | no run | make contributors, schematic |
+| Full-scale contributors' root sum | 7.66 mV | no run | 7.23 mV | no run | no run | make contributors, schematic |
 | Samples | 30 | 30 | 30 | 30 | 30 | offset bench, samples run, extracted core |
 
 ## Output interface

@@ -6,46 +6,46 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -2.82/mV | 3.09 |
-| MB | 0.54 mV | +4.31/mV | 2.33 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.863/mV, -0.92/mV | 1.99 |
-| regulator pair | 0.239 mV, 0.239 mV | -5.25/mV, +5.36/mV | 1.79 |
-| regulator loads | 0.331 mV, 0.331 mV | -3.43/mV, +3.49/mV | 1.62 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.52/mV, +2.45/mV | 1.15 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.768/mV, -2.28/mV, +1.55/mV | 0.938 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.63/mV, -1.63/mV | 0.644 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.11/%, +1.11/%, +1.11/%, +1.11/% | 0.47 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.893/mV, +0.949/mV | 0.444 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.042/mV, +0.043/mV | 0.327 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.823/%, -0.823/% | 0.195 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.074/mV, +0.028/mV | 0.171 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.038/mV, +0.04/mV | 0.167 |
-| main tails | 0.131 mV, 0.131 mV | -0.705/mV, -0.751/mV | 0.135 |
-| 39 further groups, each under 1% of the total | | | 0.068 |
+| MA | 1.1 mV | -5/mV | 5.48 |
+| MB | 0.54 mV | +5.06/mV | 2.74 |
+| regulator pair | 0.239 mV, 0.239 mV | -6.14/mV, +6.23/mV | 2.09 |
+| regulator loads | 0.331 mV, 0.331 mV | -4.06/mV, +4.14/mV | 1.92 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -4.45/mV, +2.94/mV | 1.75 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.755/mV, -0.81/mV | 1.02 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.742/mV, -2.32/mV, +1.52/mV | 0.939 |
+| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.26 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.52/mV, +0.005/mV, +1.39/mV, +0.041/mV, +0/%, -0.003/mV, +0/mV, +0.001/mV, +0.001/mV, +0/%, +0/%, +0.002/%, +0/% | 0.908 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.44/mV, -1.44/mV | 0.568 |
+| vr divider | 0.0828 %, 0.181 %, 0.181 %, 0.181 %, 0.181 % | -3.48/%, +1.22/%, +1.22/%, +1.22/%, +1.22/% | 0.525 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.046/mV, +0.04/mV | 0.332 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.777/mV, +0.83/mV | 0.328 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.041/mV, +0.044/mV | 0.182 |
+| PTAT resistor | 0.142 %, 0.142 % | -0.726/%, -0.726/% | 0.146 |
+| main tails | 0.131 mV, 0.131 mV | -0.657/mV, -0.704/mV | 0.126 |
+| 39 further groups, each under 1% of the total | | | 0.0711 |
 
-Root sum of squares: 5.29 mV.
-Sigma of the 30 mismatch samples: 4.83 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 7.23 mV.
+Sigma of the 30 mismatch samples: 7.38 mV (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -2.67/mV | 2.93 |
-| MB | 0.54 mV | +4.27/mV | 2.31 |
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.958/mV, -0.992/mV | 2.18 |
-| regulator pair | 0.239 mV, 0.239 mV | -5.2/mV, +5.08/mV | 1.74 |
-| regulator loads | 0.331 mV, 0.331 mV | -2.96/mV, +3.01/mV | 1.4 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -2.4/mV, +2.32/mV | 1.09 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.732/mV, -2.16/mV, +1.48/mV | 0.891 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.64/mV, -1.65/mV | 0.65 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.992/mV, +1.03/mV | 0.486 |
-| vr divider | 0.0827 %, 0.185 %, 0.185 %, 0.185 %, 0.185 % | -2.76/%, +1.05/%, +1.05/%, +1.05/%, +1.05/% | 0.451 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.034/mV, +0.034/mV | 0.262 |
-| cascode reference | 1.46 mV, 4.75 mV | +0.071/mV, +0.028/mV | 0.169 |
-| PTAT resistor | 0.168 %, 0.168 % | -0.706/%, -0.706/% | 0.167 |
-| main tails | 0.131 mV, 0.131 mV | -0.778/mV, -0.806/mV | 0.147 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.03/mV, +0.031/mV | 0.13 |
-| 39 further groups, each under 1% of the total | | | 0.0551 |
+| MA | 1.1 mV | -5.31/mV | 5.82 |
+| MB | 0.54 mV | +5.43/mV | 2.93 |
+| regulator pair | 0.239 mV, 0.239 mV | -6.56/mV, +6.76/mV | 2.25 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -4.74/mV, +3.01/mV | 1.84 |
+| regulator loads | 0.331 mV, 0.331 mV | -3.74/mV, +3.82/mV | 1.77 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.932/mV, -0.968/mV | 1.24 |
+| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.27 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.84/mV, +0.005/mV, +1.65/mV, +0.047/mV, +0/%, -0.004/mV, -0.002/mV, +0.001/mV, +0.001/mV, +0/%, +0/%, +0.001/%, +0/% | 1.09 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.78/mV, -2.32/mV, +1.59/mV | 0.954 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.58/mV, -1.58/mV | 0.624 |
+| vr divider | 0.0828 %, 0.181 %, 0.181 %, 0.181 %, 0.181 % | -3.68/%, +1.27/%, +1.27/%, +1.27/%, +1.27/% | 0.55 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.969/mV, +1/mV | 0.402 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.041/mV, +0.041/mV | 0.316 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.036/mV, +0.038/mV | 0.158 |
+| main tails | 0.131 mV, 0.131 mV | -0.802/mV, -0.832/mV | 0.152 |
+| PTAT resistor | 0.142 %, 0.142 % | -0.674/%, -0.674/% | 0.135 |
+| 39 further groups, each under 1% of the total | | | 0.095 |
 
-Root sum of squares: 5.16 mV.
-Sigma of the 30 mismatch samples: 4.75 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 7.66 mV.
+Sigma of the 30 mismatch samples: 7.87 mV (a sample sigma of 30 has a standard error of about 13%).

@@ -6,39 +6,38 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -1/mV, -1/mV | 2.25 |
-| followers | 0.666 mV, 0.666 mV | +0.907/mV, -0.907/mV | 0.854 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.998/mV, +0.998/mV | 0.481 |
-| RL | 0.161 %, 0.161 % | +2.03/%, -2.06/% | 0.466 |
-| replica tails | 0.349 mV, 0.349 mV | +0.806/mV, +0.806/mV | 0.397 |
-| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.502/mV, +0.502/mV | 0.361 |
-| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.504/mV, -0.504/mV | 0.254 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.494/mV, +0.494/mV | 0.188 |
-| main tails | 0.131 mV, 0.131 mV | -0.82/mV, -0.821/mV | 0.152 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0208/mV, +0.0208/mV | 0.0703 |
-| MA | 1.1 mV | -0.0335/mV | 0.0368 |
-| MB | 0.54 mV | +0.0572/mV | 0.0309 |
-| main cascodes | 0.885 mV, 0.885 mV | -0.0207/mV, -0.0207/mV | 0.0259 |
-| 41 further groups, each under 1% of the total | | | 0.0393 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -1.19/mV, -1.19/mV | 1.56 |
+| followers | 0.564 mV, 0.564 mV | +0.982/mV, -0.982/mV | 0.783 |
+| replica tails | 0.349 mV, 0.349 mV | +1/mV, +1/mV | 0.495 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +1.18/mV, +1.18/mV | 0.482 |
+| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.678/mV, +0.678/mV | 0.456 |
+| RL | 0.138 %, 0.0949 % | +2.32/%, -2.36/% | 0.392 |
+| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.679/mV, -0.679/mV | 0.32 |
+| main tails | 0.131 mV, 0.131 mV | -1.01/mV, -1.01/mV | 0.188 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.477/mV, +0.477/mV | 0.181 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0293/mV, +0.0293/mV | 0.0991 |
+| main cascodes | 0.885 mV, 0.885 mV | -0.029/mV, -0.029/mV | 0.0363 |
+| 43 further groups, each under 1% of the total | | | 0.0233 |
 
-Root sum of squares: 2.58 %.
-Sigma of the 30 mismatch samples: 2.17 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.01 %.
+Sigma of the 30 mismatch samples: 1.54 % (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 1.58 mV, 1.58 mV | -0.887/mV, -0.887/mV | 1.98 |
-| followers | 0.666 mV, 0.666 mV | +0.765/mV, -0.765/mV | 0.72 |
-| M3, M4 (main shifters) | 0.341 mV, 0.341 mV | +0.88/mV, +0.88/mV | 0.424 |
-| RL | 0.162 %, 0.162 % | +1.7/%, -1.73/% | 0.391 |
-| replica tails | 0.349 mV, 0.349 mV | +0.709/mV, +0.709/mV | 0.35 |
-| M5, M6 (replica units) | 0.508 mV, 0.508 mV | +0.446/mV, +0.446/mV | 0.32 |
-| M7, M8 (replica shifters) | 0.356 mV, 0.356 mV | -0.447/mV, -0.447/mV | 0.225 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.403/mV, +0.403/mV | 0.153 |
-| main tails | 0.131 mV, 0.131 mV | -0.717/mV, -0.717/mV | 0.133 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0165/mV, +0.0165/mV | 0.0557 |
-| 44 further groups, each under 1% of the total | | | 0.0257 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.977/mV, -0.977/mV | 1.28 |
+| followers | 0.564 mV, 0.564 mV | +0.733/mV, -0.733/mV | 0.585 |
+| replica tails | 0.349 mV, 0.349 mV | +0.813/mV, +0.813/mV | 0.401 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.97/mV, +0.97/mV | 0.395 |
+| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.552/mV, +0.552/mV | 0.371 |
+| RL | 0.139 %, 0.0951 % | +1.88/%, -1.91/% | 0.318 |
+| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.552/mV, -0.552/mV | 0.261 |
+| main tails | 0.131 mV, 0.131 mV | -0.819/mV, -0.82/mV | 0.152 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.325/mV, +0.325/mV | 0.124 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0223/mV, +0.0223/mV | 0.0752 |
+| main cascodes | 0.885 mV, 0.885 mV | -0.022/mV, -0.022/mV | 0.0275 |
+| 43 further groups, each under 1% of the total | | | 0.00987 |
 
-Root sum of squares: 2.26 %.
-Sigma of the 30 mismatch samples: 1.9 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 1.63 %.
+Sigma of the 30 mismatch samples: 1.25 % (a sample sigma of 30 has a standard error of about 13%).
