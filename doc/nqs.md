@@ -6,5 +6,5 @@ Rows held at tt alone are left out.
 
 | Row | Limit | ss_hot_quasistatic | ss_hot_segmented | tt_quasistatic | tt_segmented |
 |---|---|---|---|---|---|
-| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 245.26 mV | 280.1 mV | 249.4 mV | 273.85 mV |
-| Conversion gain deviation from 3.5 GHz over 3.1 to 4.8 GHz, 20log10 | at most 3 | 0.47293 dB | 0.45166 dB | 0.48724 dB | 0.44812 dB |
+| Full-scale input range, peak differential at the input pins (250 mV typical, within 20%) | at least 200, at most 300 | 230.65 mV | 269.87 mV | 252.58 mV | 279.29 mV |
+| Conversion gain deviation from 3.5 GHz over 3.1 to 4.8 GHz, 20log10 | at most 3 | 0.36251 dB | 0.21557 dB | 0.3547 dB | 0.25173 dB |
