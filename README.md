@@ -2,7 +2,7 @@
 
 leesquare is an energy detector for the non-coherent IR-UWB receiver of a low-band transceiver (3.1 to 4.8 GHz) on SKY130. It squares the LNA's differential output and delivers the envelope as a differential voltage, outp - outn, which rises with input power. It runs from 1.62 to 1.98 V over -40 to 85 C.
 
-The squarer is the MOS square-law cell with threshold-cancelling shifters. Each half pairs a unit device with a 10-times-wider shifter on one tail of 11 I_u, so the unit devices' summed drain current is 2k·Vid² + 2I_u. The unit is 21/11 times the bias unit's width at its current density, so a tail carries 21 IB. A replica squarer at zero input, whose units carry IB into a load 21/11 times RL, cancels 2I_u, and the output is taken between the two. The range follows sqrt(IB/k), the unit overdrive, so a constant-overdrive bias holds IB/k: an OTA forces the gate-source difference between two unit devices and eight at equal current density to vr. vr is a tap of the 1.2 V reference plus a PTAT share of about a quarter, which holds full scale over temperature. The tails' gate line comes from a line driver whose input is one tail finger at 1.5 IB, so the tails copy IB 21 times at every corner.
+The squarer is the MOS square-law cell with threshold-cancelling shifters. Each half pairs a unit device with a 10-times-wider shifter on one tail of 11 I_u, so the unit devices' summed drain current is 2k·Vid² + 2I_u. The unit is 21/11 times the bias unit's W/L at its current density, 0.75 um long against the bias unit's 0.63 um for its offset, so a tail carries 21 IB. A replica squarer at zero input, whose units carry IB into a load 21/11 times RL, cancels 2I_u, and the output is taken between the two. The range follows sqrt(IB/k), the unit overdrive, so a constant-overdrive bias holds IB/k: an OTA forces the gate-source difference between two unit devices and eight at equal current density to vr. vr is a tap of the 1.2 V reference plus a PTAT share of about a quarter, which holds full scale over temperature. The tails' gate line comes from a line driver whose input is one tail finger at 1.5 IB, so the tails copy IB 21 times at every corner.
 
 ## Block diagram
 
