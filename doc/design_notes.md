@@ -109,6 +109,8 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Attempt 8 did not reach 2.2% either.** `make offset-yield` reads sigma 2.35% at ss_hot (95% interval 2.14 to 2.61%, mean -0.91%) and 2.11% at ff_hot (1.92 to 2.34%); without its lowest sample (-9.86%, sample 70111, whose full scale is 218 mV) ss_hot reads 2.27%. Attempts 7 and 8 draw different samples, since the wider fingers reorder the extracted devices. We keep attempt 8, whose sigma is the lower by the yield run and by the model bench, and list the 2.2% aim in signoff/pending. The locked 30 samples meet offset_3sigma at every corner, worst -8.14% at ss_hot with sigma 2.45% (`signoff sim signoff/leesquare.toml offset -j 8`). What is left is the unit's area again (n = 8 gained 3% of sigma on the schematic but leaves the sinks 60 mV at ss_cold) and the followers, which the envelope holds.
 - **Supply rejection at 100 MHz fell** to 12 to 21 dB at zero input, from 31 to 46 dB (interface bench of `make datasheet`, extracted core). The replica's load is 21/11 times RL with about twice its area, so the ref node's time constant is about twice the sum node's, and a vdd ripple no longer cancels between them above a few tens of megahertz; at 1 MHz the rejection is still 51 to 64 dB. No row holds it. A replica node of the signal node's time constant, a load of the signal's size on a replica at n = 1 or a capacitor on sum sized against the envelope, is left for the sleep mode's review, which reworks the replica's node anyway.
 
+- **Transient fallback in two ss_cold samples (open).** In the CI run on the resized core the operating points of samples 3 and 24 at ss_cold (fs bench) and 24 (offset bench) converged only through ngspice's transient op, which signoff notes; every other run converged. Those samples' figures may sit a few percent off; the offset row at ss_cold reads -6.24/+5.60% at 3 sigma, far inside its limit. The starting guesses of lsq_bias follow the tt point before the line driver and the 0.0509 beta, and are the first thing to revisit.
+
 ## Extracted core
 
 - **Headroom probes lost their devices.** Extraction renumbers the core's devices, so `@m.xdut.xcore.xtail1[vdsat]` fails on the extracted core. One finger of each tail and cascode is now copied in the bench, with its terminals following the core's nets through controlled sources, and the startup bench reads the bias current at the follower sink.
