@@ -90,10 +90,9 @@ def kit_devices(bodies, cell="leesquare", prefix="", overrides=None):
             sizes = dict(re.findall(r"\b(w|l)=(\{[^}]*\}|\S+)", line))
             width, length = (float(eval(sizes[key].strip("{}"), {"__builtins__": {}}, values)) for key in ("w", "l"))
             devices.append((path, kit[0][len("sky130_fd_pr__"):], width, length))
-        elif [word for word in words if "=" not in word][-1] in bodies:
+        elif (cell_name := [word for word in words if "=" not in word][-1]) in bodies:
             instance = {name: float(eval(value.strip("{}"), {"__builtins__": {}}, values))
                         for name, value in (word.split("=", 1) for word in words if "=" in word)}
-            cell_name = [word for word in words if "=" not in word][-1]
             devices += kit_devices(bodies, cell_name, path + ".", instance)
         else:
             raise ValueError(f"{cell}: {words[0]} is neither a kit device nor a known cell")

@@ -92,7 +92,7 @@ def fingers(name):
 # ROWS
 # Left half of each row from the outer end to the centre. The squarer's centre reads
 # m5 m6 m8 m7 m7 m8 m3 m1 m1 sum m2 m2 ..., so main and replica pairs share it, with M7 and M8 in
-# common centroid. The main units are two fingers of the shifters' 8.21 um finger; narrower halves
+# common centroid. The main units are two fingers of the shifters' 9.775 um finger; narrower halves
 # fall in another model bin than the shifters' fingers, which would move the unit's share of its tail
 # differently in the main (1:10) and replica (1:2) halves. The replica's fingers are as wide, four
 # times as long.
