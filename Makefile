@@ -11,17 +11,16 @@ build/requirements.done: requirements.txt
 	mkdir -p build && touch $@
 
 # MAIN JOB
-# Every main bench of the whole circuit at tt, then one table of their figures. Every bench runs even
-# after one fails, and the job then fails, so exit 0 means that every figure was made and met.
+# Every main bench of the whole circuit at tt without mismatch samples, in one signoff sim on MAIN_JOBS
+# cores, then its table; the samples run in `make test` and `make datasheet`. signoff sim runs every
+# bench even after one fails and then exits 1, so exit 0 means that every figure was made and met.
+MAIN_JOBS ?= $(shell nproc)
 all: build/requirements.done layout
 	@status=0; \
-	for bench in $(MAIN_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --out $(RUNS)/leesquare.sim.$$bench || status=1; \
-	done; \
+	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0 -j $(MAIN_JOBS) --out $(RUNS)/leesquare.main || status=1; \
 	echo; \
 	echo "leesquare at tt, lsq_core extracted, from signoff sim:"; \
-	head -n 2 $(RUNS)/leesquare.sim.swing/spec/table.md; \
-	for bench in $(MAIN_BENCHES); do tail -n +3 $(RUNS)/leesquare.sim.$$bench/spec/table.md || status=1; done; \
+	cat $(RUNS)/leesquare.main/spec/table.md || status=1; \
 	if [ $$status -ne 0 ]; then echo "make: a bench failed or missed a row, see its lines above"; fi; \
 	exit $$status
 

@@ -283,13 +283,13 @@ Review of the margins landing
    * - RV-1
      - model_gain and model_fullscale read the model's own fit, since b and c come from the 3.5 GHz staircase of the same circuit and corner; the model's conversion over 3.1 to 4.8 GHz is compared with nothing.
      - the model's agreement is untested
-     - Open: the model is held on the shape of its conversion at 3.1 and 4.8 GHz against whole-circuit tones (model_flat), and a planted slip in its own chain must fail that row.
-     - model_flat row and the model-chain fault (open, in signoff/pending).
+     - The model bench runs whole-circuit tones at 3.1 and 4.8 GHz, pin- and source-referred at the 3.5 GHz tone's level, and the twotone bench's run; no fit reads them. The model_flat row holds the shape of the model's conversion against the transistors'; the datasheet names model_gain and model_fullscale fit quality. The planted model-chain fault holds T(f) at its 3.5 GHz value in a copy of model/.
+     - model_flat row at five corners (worst 0.21 dB at ss_hot, pin-referred at 4.8 GHz; ``make datasheet``); the model-chain fault in CI (tests/faults/model_held_drive.patch, 0.38 to 0.53 dB); the 100 MHz beat within 0.05 dB of the transistors' (``make datasheet``).
    * - RV-2
      - The narrow-shifter patch said that model_gain must fail, while it aims at model_range.
      - a fault's claim is false
-     - The patch's first lines now say that model_range must fail, and why model_gain does not move. The fault that tests the model's agreement comes with RV-1.
-     - The narrow-shifter fault in CI.
+     - The patch's first lines say that model_range must fail, and why the fit-quality rows hardly move. The model-chain fault of RV-1 tests the model's agreement.
+     - The narrow-shifter fault and the model-chain fault in CI.
    * - RV-3
      - The 1.89 um tails copied IB from the 0.63 um bias devices 21.1 times at ss and 19.4 at ff, and full scale fell to 227.0 mV at the ff_cold_res_high crossing.
      - a project row misses at a crossing
@@ -326,8 +326,8 @@ Reading of the amended plan
    * - OR-3
      - model_flat at 10% of conversion could not fail, since the band's whole shape is 0.5 to 0.6 dB.
      - the model-chain fault cannot be caught
-     - Open, with RV-1: model_flat holds the shape within 0.25 dB.
-     - model_flat row and the model-chain fault (open, in signoff/pending).
+     - model_flat holds the shape: the model's deviation from its own 3.5 GHz conversion less the transistors', at 3.1 and 4.8 GHz, pin- and source-referred, within 0.25 dB. The honest model reads 0.06 to 0.21 dB, T(f) held 0.38 to 0.53 dB and the source-to-pin response held 2.1 to 2.5 dB (scratch computation on the same runs).
+     - model_flat row at five corners (``make datasheet``); the model-chain fault in CI.
    * - OR-4
      - n chosen on offset at ss_hot alone could land its cost on full scale at ss_cold and on 2f rejection at ff_cold.
      - may miss fs_corners and harmonic_rejection

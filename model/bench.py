@@ -11,11 +11,15 @@ from scipy.optimize import least_squares
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 from model import model  # noqa: E402
+from scripts import measure  # noqa: E402
 from scripts.contributors import resistor_sigma, threshold_sigma  # noqa: E402
 
 # SETTINGS
 TONE_FREQUENCY = 3.5e9
 TONE_AMPLITUDE = 0.125   # peak at the pins, as the flat bench
+BAND_FREQUENCIES = (3.1e9, 4.8e9)  # the band's edges, for the shape that the model was not fitted to
+TWO_TONE_SHARE = 0.4     # each tone's peak at the pins against full scale, as the twotone bench
+TWO_TONES = (4.0e9, 4.1e9)
 WINDOW_TIME = 2e-9       # the fs staircase's window: the last 7 carrier periods of each level
 TIME_STEP = 5e-12
 LINEAR_CURRENT = 0.5e-6  # +-20 mV, where b u^2 cancels in the difference
@@ -231,7 +235,30 @@ def blocks_deck(header, netlist, groups, starts):
         f"let first = last - 60*{math.floor(2e-9*TONE_FREQUENCY)} + 1",
         "let tone_change = mean(v(outp)[first, last] - v(outn)[first, last]) - $rest_value",
         "print tone_change",
-        ".endc", ".end", ""]
+        "",
+        "* BAND TONES",
+        "* As the flat bench: 125 mV peak at the pins from a one-point .ac, then the reference tone's source.",
+        ]
+    for frequency in BAND_FREQUENCIES:
+        label = f"{frequency/1e6:.0f}"
+        tone = [f"tran {1/(60*frequency):.6g} 6n 0 5p",
+                "linearize v(outp) v(outn)",
+                "let last = length(v(outp)) - 1",
+                f"let first = last - 60*{math.floor(2e-9*frequency)} + 1"]
+        lines += ["alterparam tone_amp = 0", "reset",
+                  f"ac lin 1 {frequency} {frequency}",
+                  f"let band_amp = {TONE_AMPLITUDE}/mag(v(inp) - v(inn))",
+                  "set band_value = $&band_amp",
+                  f"alterparam tone_freq = {frequency}",
+                  "alterparam tone_amp = $band_value",
+                  "reset", *tone,
+                  f"let band_pins_{label} = mean(v(outp)[first, last] - v(outn)[first, last]) - $rest_value",
+                  f"print band_pins_{label}",
+                  "alterparam tone_amp = $source_value",
+                  "reset", *tone,
+                  f"let band_source_{label} = mean(v(outp)[first, last] - v(outn)[first, last]) - $rest_value",
+                  f"print band_source_{label}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -258,6 +285,28 @@ def staircase_deck(header, netlist, starts):
         "let gates = v(xdut.gp) - v(xdut.gn)",
         "let output = v(outp) - v(outn)",
         "wrdata staircase.txt pins gates output",
+        "",
+        "* TWO TONES",
+        "* The twotone bench's run: 4.0 and 4.1 GHz, each at 0.4 of the staircase's full scale at the pins.",
+        "if $fullscale_value gt 0",
+        "  alterparam search_scale = 0",
+        "  reset",
+        f"  ac lin 1 {TWO_TONES[0]:g} {TWO_TONES[0]:g}",
+        f"  let first_amp = {TWO_TONE_SHARE}*$fullscale_value/mag(v(inp) - v(inn))",
+        "  set first_value = $&first_amp",
+        f"  ac lin 1 {TWO_TONES[1]:g} {TWO_TONES[1]:g}",
+        f"  let second_amp = {TWO_TONE_SHARE}*$fullscale_value/mag(v(inp) - v(inn))",
+        "  set second_value = $&second_amp",
+        f"  alterparam tone_freq = {TWO_TONES[0]:g}",
+        "  alterparam tone_amp = $first_value",
+        f"  alterparam second_freq = {TWO_TONES[1]:g}",
+        "  alterparam second_amp = $second_value",
+        "  reset",
+        "  tran 5p 25n 0 5p",
+        "  linearize v(outp) v(outn)",
+        "  let output = v(outp) - v(outn)",
+        "  wrdata twotone.txt output",
+        "end",
         ".endc", ".end", ""])
 
 
@@ -375,6 +424,18 @@ def fit_two_pole(frequency, response):
         raise ValueError(f"two-pole fit failed: {fit.message}")
     frequency0, q, _ = np.exp(fit.x)
     return {"frequency": float(frequency0), "q": float(q), "fit_error": float(np.max(np.abs(fit.fun)))}
+
+
+def band_differences(parameters, changes, reference):
+    # {(name, frequency): dB} of the model's shape minus the transistors', each against its own 3.5 GHz
+    # tone; changes holds the transistors' DC change of each pin- or source-referred band tone.
+    differences = {}
+    for (name, frequency), change in changes.items():
+        if change <= 0 or reference <= 0:
+            raise ValueError(f"the transistors' {name}-referred tone at {frequency:g} Hz or at 3.5 GHz gave no positive change")
+        shape = model.shape_db(parameters, frequency, TONE_AMPLITUDE)[name]
+        differences[name, frequency] = shape - 20*math.log10(change/reference)
+    return differences
 
 
 def complex_table(frequency, real, imag):
@@ -519,6 +580,31 @@ def main():
     print(f"noise_full_uv = {1e6*parameters['noise']['full_scale']:.6g}")
     samples = model.offset_samples(parameters, 1000, model.SEED)
     print(f"offset_sigma_pct = {np.std(samples, ddof=1):.6g}")
+
+    # BAND SHAPE AGAINST THE TRANSISTORS
+    changes = {(name, frequency): printed(blocks, f"band_{name}_{frequency/1e6:.0f}")
+               for frequency in BAND_FREQUENCIES for name in ("pins", "source")}
+    differences = band_differences(parameters, changes, transistors["change"])
+    for (name, frequency), difference in differences.items():
+        print(f"flat_{name}_{frequency/1e6:.0f}_db = {difference:.6g}")
+    print(f"flat_db = {max(abs(value) for value in differences.values()):.6g}")
+
+    # TWO TONES AGAINST THE TRANSISTORS
+    # At the transistors' tone amplitudes, so that the beat compares law and output response alone
+    if transistors["full_scale"] is None:
+        print("model: no transistor full scale, so no two-tone run to compare", file=sys.stderr)
+        return
+    time, value = measure.read_trace(os.path.join(folder, "twotone.txt"))
+    stop = time[-1] + (time[1] - time[0])
+    spacing = TWO_TONES[1] - TWO_TONES[0]
+    beat = measure.tone_amplitude(time, value, spacing, stop - 20e-9, stop)
+    spur = measure.spur_dbc(time, value, spacing, stop - 20e-9, stop)
+    products = model.two_tone(parameters, first=TWO_TONES[0], second=TWO_TONES[1],
+                              amplitude=TWO_TONE_SHARE*transistors["full_scale"])
+    print(f"beat_transistors_mv = {1e3*beat:.6g}")
+    print(f"beat_err_db = {20*math.log10(products['beat']/beat):.6g}")
+    print(f"spur_transistors_dbc = {spur:.6g}")
+    print(f"spur_err_db = {products['spur_dbc'] - spur:.6g}")
 
 
 if __name__ == "__main__":

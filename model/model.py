@@ -160,6 +160,19 @@ def full_scale_drive(b, c, where):
     return math.sqrt(-4*COMPRESSION*b/(3*c))
 
 
+# BAND SHAPE
+# Conversion at a frequency against the reference, in dB, as the flat bench reads it: pin-referred tones
+# keep the reference's pin amplitude, source-referred tones keep the source that gives it there.
+def shape_db(p, frequency, pin_amplitude):
+    reference = float(tone_change(p, pin_amplitude, REFERENCE_FREQUENCY))
+    source_amplitude = pin_amplitude/float(abs(source(p, REFERENCE_FREQUENCY)))
+    changes = {"pins": float(tone_change(p, pin_amplitude, frequency)),
+               "source": float(tone_change(p, source_amplitude*float(abs(source(p, frequency))), frequency))}
+    if reference <= 0 or min(changes.values()) <= 0:
+        raise ValueError(f"{p['corner']}: the model's tones at {frequency:g} Hz give no positive change")
+    return {name: 20*math.log10(change/reference) for name, change in changes.items()}
+
+
 def full_scale(p, frequency=REFERENCE_FREQUENCY):
     return full_scale_drive(p["static"]["b"], p["static"]["c"], p["corner"])/float(abs(drive(p, frequency)))
 

@@ -102,8 +102,8 @@ def run_folder(run, bench, label):
     return folder
 
 
-def figure(run, bench, label, name):
-    path = os.path.join(run_folder(run, bench, label), "run.log")
+def figure(run, bench, label, name, log="run.log"):
+    path = os.path.join(run_folder(run, bench, label), log)
     figures = printed_figures(path)
     if name not in figures:
         raise ValueError(f"{path}: no figure {name}")
@@ -410,6 +410,9 @@ def collect(arguments, root):
         "gain_err_pct": per_corner(corners, lambda corner: row_value(model_values, "model_gain", corner)),
         "spur_dbc": per_corner(corners, lambda corner: row_value(model_values, "model_spur", corner)),
         "fs_err_pct": per_corner(corners, lambda corner: row_value(model_values, "model_fullscale", corner)),
+        "flat_db": per_corner(corners, lambda corner: row_value(model_values, "model_flat", corner)),
+        "beat_err_db": per_corner(corners, lambda corner: figure(
+            arguments.model, MODEL_BENCH, corner, "beat_err_db", log="command.log")),
         "parameters": per_corner(corners, lambda corner: os.path.join(
             run_folder(arguments.model, MODEL_BENCH, corner), "parameters.json"))}
     for path in data["model"]["parameters"].values():
@@ -525,10 +528,13 @@ def characteristics(data):
 
     model = data["model"]
     for key, name, row, unit in (
-            ("gain_err_pct", "Model against transistors, conversion gain at 3.5 GHz", "model_gain", "%"),
-            ("fs_err_pct", "Model against transistors, full scale", "model_fullscale", "%"),
+            ("flat_db", "Model against transistors, conversion's shape at 3.1 and 4.8 GHz", "model_flat", "dB"),
+            ("gain_err_pct", "Model against transistors, conversion gain at 3.5 GHz (fit quality)", "model_gain", "%"),
+            ("fs_err_pct", "Model against transistors, full scale (fit quality)", "model_fullscale", "%"),
             ("spur_dbc", "Two-tone spur from the model", "model_spur", "dB")):
         add(name, model[key], unit, limit_text(rows[row]), f"{MODEL_BENCH} bench, model run, {model['source']}")
+    add("Model against transistors, 100 MHz beat at 80% of full scale", model["beat_err_db"], "dB", "none",
+        f"{MODEL_BENCH} bench, model run, {model['source']}")
 
     width, height = data["core_size"]
     lines.append(f"| Unit device fT, nfet_01v8 at l = 0.75 µm and {data['unit_density']:g} µA/µm | | "
@@ -854,7 +860,7 @@ Min and max are over every corner ({", ".join(corners)}), typical is tt. Full sc
 
 {characteristics(data)}
 
-The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with one whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5).
+The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with a whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5); since the fit reads the same circuit at 3.5 GHz, those two are fit-quality figures. The figures that no fit reads are the shape of its conversion, from whole-circuit tones at 3.1 and 4.8 GHz at the 3.5 GHz tone's pin level and at its source level, and the 100 MHz beat of the twotone bench's run at the transistors' own tone amplitudes (the design review, RV-1 and OR-3). The shape is the model's conversion against its own at 3.5 GHz less the transistors' likewise, the worst of the four in magnitude; the beat is the model's over the transistors'.
 
 The unit device's fT of {data['unit_ft_ghz']:.2f} GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run ({data['ib_ua']['tt']:.1f} µA in MA's two units, {data['bias_density']:.2f} µA/µm) the tables give {data['bias_ft_ghz']:.2f} GHz.
 

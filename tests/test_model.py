@@ -103,6 +103,51 @@ def test_full_scale_needs_compression(b, c):
         model.full_scale(quartic(b, c))
 
 
+# BAND SHAPE
+def shaped(b, c, drive, source):
+    # Drive and source magnitudes at 3.1, 3.5 and 4.8 GHz, with phases that must not count
+    raw = copy.deepcopy(raw_case())
+    raw["static"] = {"a": 0.01, "linear": 0.002, "b": b, "c": c, "limit": 0.3}
+    frequency = [3.1e9, 3.5e9, 4.8e9]
+    for name, magnitudes in (("drive", drive), ("source", source)):
+        values = [magnitude*np.exp(0.3j*k) for k, magnitude in enumerate(magnitudes)]
+        raw[name] = {"frequency": frequency, "real": [v.real for v in values], "imag": [v.imag for v in values]}
+    return model.check_parameters(raw)
+
+
+def test_shape_of_a_flat_chain_is_zero():
+    p = shaped(3.0, -10.0, [0.8]*3, [0.6]*3)
+    for frequency in (3.1e9, 4.8e9):
+        assert model.shape_db(p, frequency, 0.125) == pytest.approx({"pins": 0.0, "source": 0.0}, abs=1e-12)
+
+
+def test_shape_of_a_square_law_follows_drive_and_source():
+    # c = 0: pin-referred conversion goes as the drive squared, source-referred as drive times source squared
+    p = shaped(3.0, 0.0, [0.9, 0.8, 0.7], [0.7, 0.6, 0.4])
+    assert model.shape_db(p, 3.1e9, 0.125) == pytest.approx(
+        {"pins": 40*math.log10(0.9/0.8), "source": 40*math.log10(0.9*0.7/(0.8*0.6))}, rel=1e-12)
+    assert model.shape_db(p, 4.8e9, 0.125) == pytest.approx(
+        {"pins": 40*math.log10(0.7/0.8), "source": 40*math.log10(0.7*0.4/(0.8*0.6))}, rel=1e-12)
+
+
+def test_shape_of_a_quartic_law_by_hand():
+    # Source-referred at 4.8 GHz: the pins see 0.125*0.4/0.6 and the drive 0.7 of that
+    p = shaped(3.0, -10.0, [0.9, 0.8, 0.7], [0.7, 0.6, 0.4])
+
+    def change(u):
+        return 3.0*u**2/2 - 3*10.0*u**4/8
+
+    reference = change(0.8*0.125)
+    assert model.shape_db(p, 4.8e9, 0.125) == pytest.approx(
+        {"pins": 20*math.log10(change(0.7*0.125)/reference),
+         "source": 20*math.log10(change(0.7*0.125*0.4/0.6)/reference)}, rel=1e-12)
+
+
+def test_shape_without_conversion_fails():
+    with pytest.raises(ValueError, match="no positive change"):
+        model.shape_db(shaped(-3.0, -10.0, [0.8]*3, [0.6]*3), 3.1e9, 0.125)
+
+
 # TWO TONES IN TIME
 def test_spur_of_pure_quartic_at_80_percent():
     # DR-10: 20 log10(0.14976/0.00256) whatever b and c

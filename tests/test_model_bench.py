@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import bench  # noqa: E402
+from model import bench, model  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -156,3 +157,37 @@ def test_short_node_file_fails(tmp_path):
     path.write_text("v(outp) = 4.8e-01\n")
     with pytest.raises(ValueError):
         bench.nodesets(str(path))
+
+
+# BAND SHAPE
+def band_case(drive):
+    raw = json.load(open(os.path.join(CASES, "model_parameters.json")))
+    raw["static"] = {"a": 0.0, "linear": 0.0, "b": 3.0, "c": 0.0, "limit": 0.3}
+    raw["drive"] = {"frequency": [3.1e9, 3.5e9, 4.8e9], "real": list(drive), "imag": [0.0]*3}
+    raw["source"] = {"frequency": [3.1e9, 3.5e9, 4.8e9], "real": [0.7, 0.6, 0.4], "imag": [0.0]*3}
+    return model.check_parameters(raw)
+
+
+def test_band_differences_of_a_matching_circuit_are_zero():
+    # Square law: the transistors' changes as the model's own
+    p = band_case([0.9, 0.8, 0.7])
+    reference = 3.0*(0.8*0.125)**2/2
+    changes = {("pins", 3.1e9): 3.0*(0.9*0.125)**2/2, ("source", 4.8e9): 3.0*(0.7*0.125*0.4/0.6)**2/2}
+    differences = bench.band_differences(p, changes, reference)
+    assert differences == pytest.approx({("pins", 3.1e9): 0.0, ("source", 4.8e9): 0.0}, abs=1e-12)
+
+
+def test_band_differences_of_a_held_drive():
+    # A model with no shape against transistors whose drive falls to 0.7/0.8 at 4.8 GHz
+    p = band_case([0.8, 0.8, 0.8])
+    reference = 3.0*(0.8*0.125)**2/2
+    differences = bench.band_differences(p, {("pins", 4.8e9): 3.0*(0.7*0.125)**2/2}, reference)
+    assert differences[("pins", 4.8e9)] == pytest.approx(-40*math.log10(0.7/0.8), rel=1e-12)
+
+
+def test_band_differences_need_positive_changes():
+    p = band_case([0.9, 0.8, 0.7])
+    with pytest.raises(ValueError, match="no positive change"):
+        bench.band_differences(p, {("pins", 3.1e9): -1e-3}, 0.02)
+    with pytest.raises(ValueError, match="no positive change"):
+        bench.band_differences(p, {("pins", 3.1e9): 1e-3}, 0.0)
