@@ -46,7 +46,7 @@ The figures come from runs of 2026-12-21 on one circuit: the datasheet runs (`ma
 | bias_settle: bias error 2 us after a 10 us ramp | at most 5% | 0.35% | 0.80% | ss_cold | met |
 | supply_current: at 1.8 V, typical | at most 3.6 mA | 3.214 mA | 3.214 mA | tt | met |
 | bias_loop_pm: phase margin of the bias loop | at least 60 deg | 89.5 deg | 87.0 deg | ff_hot | met |
-| model_gain: model against transistors, conversion gain at 3.5 GHz | at most 10% | 0.68% | 1.24% | ss_hot | met |
+| model_gain: model against transistors, conversion gain at 3.5 GHz (fit quality) | at most 10% | 0.68% | 1.24% | ss_hot | met |
 | model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.60 dB | ff_hot | unmet, printed |
 
 The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic. The locked offset draw reads σ 1.96, 1.97, 2.45, 2.19 and 1.72% at tt, ss_cold, ss_hot, ff_hot and ff_cold. On 200 samples of another seed (doc/offset_yield.md, `make offset-yield`) σ is 2.35% at ss_hot (95% interval 2.14 to 2.61%) and 2.11% at ff_hot, with mean ± 3σ at -7.96/+6.14% and -7.01/+5.65%, over the 2.2% that the margins aim at; that aim stands in signoff/pending.
@@ -76,10 +76,11 @@ Rows of our own, from the design reviews:
 | tail_headroom: squarer tails and cascodes at full scale | at least 0 mV | 81 mV | 75 mV | ss_hot | met |
 | sink_headroom: follower sinks at full scale | at least 0 mV | 414 mV | 125 mV | ss_cold | met |
 | model_spur_floor: two-tone spur from the model | at least 30 dB | 35.65 dB | 35.60 dB | ff_hot | met |
-| model_fullscale: the model's full scale against the transistors' | at most 5% | 0.18% | 2.28% | ff_cold | met |
+| model_fullscale: the model's full scale against the transistors' (fit quality) | at most 5% | 0.18% | 2.28% | ff_cold | met |
+| model_flat: the model's conversion at 3.1 and 4.8 GHz against its own at 3.5 GHz, less the transistors' likewise, pin- and source-referred | at most 0.25 dB | 0.062 dB | 0.210 dB | ss_hot | met |
 | model_range: the model's own full scale | 200 to 300 mV | 250.5 mV | 230.3 mV | ss_hot | met |
 
-The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures 89.6 by 53.5 um (4793 um², 4387 um² before). The leesquare configuration's two faults: a PTAT start-up load with its gate on vdd must fail bias_settle, and the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt.
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures 89.6 by 53.5 um (4793 um², 4387 um² before). The leesquare configuration's three faults: a PTAT start-up load with its gate on vdd must fail bias_settle; the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt; and the model's T(f) held at its 3.5 GHz value, a slip in the model's own chain, must fail model_flat, which it does at every corner (0.38 to 0.53 dB).
 
 Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
@@ -106,7 +107,7 @@ The outputs are low-impedance followers behind an RC low-pass. Per corner, from 
 
 ## Model
 
-The behavioural model (model/model.py) takes v, the differential voltage at the input pins, through T(f), the units' gate-source drive per volt at the pins over that of a DC gate split, into the law y = a + l·u + b·u² + c·u⁴ of the output against a gate split u, and then through the output's two-pole envelope response. a and l come from a small DC gate split; b and c are fitted to the fs bench's own 3.5 GHz staircase read at the core's gates, because the unit's fT lies below the tone and a DC law read full scale up to 8.7% low (the design review, LR-10 and AR-5). The model also holds the source-to-pin response, the output noise from .noise at zero input and at full scale, and for each device side of the squarer and output stage its threshold σ with the output DC and linear term that a millivolt moves; a model sample draws these, which gives the offset and the mismatch-driven linear term. One command bench, model/bench.py (bench `model`), fits all of it from block simulations of the same netlist at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs one whole-circuit tone at 3.5 GHz as the transistors' reference, and prints gain_err_pct, spur_dbc, the model's and the transistors' full scale and fs_err_pct. It takes about 30 s a corner. Long records run on the model (`make model-sweeps`, doc/model_sweeps.md).
+The behavioural model (model/model.py) takes v, the differential voltage at the input pins, through T(f), the units' gate-source drive per volt at the pins over that of a DC gate split, into the law y = a + l·u + b·u² + c·u⁴ of the output against a gate split u, and then through the output's two-pole envelope response. a and l come from a small DC gate split; b and c are fitted to the fs bench's own 3.5 GHz staircase read at the core's gates, because the unit's fT lies below the tone and a DC law read full scale up to 8.7% low (the design review, LR-10 and AR-5). The model also holds the source-to-pin response, the output noise from .noise at zero input and at full scale, and for each device side of the squarer and output stage its threshold σ with the output DC and linear term that a millivolt moves; a model sample draws these, which gives the offset and the mismatch-driven linear term. One command bench, model/bench.py (bench `model`), fits all of it from block simulations of the same netlist at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs one whole-circuit tone at 3.5 GHz as the transistors' reference, and prints gain_err_pct, spur_dbc, the model's and the transistors' full scale and fs_err_pct. Since b and c are fitted to the same circuit at 3.5 GHz, gain_err_pct and fs_err_pct are fit-quality figures. The bench also runs what no fit reads: whole-circuit tones at 3.1 and 4.8 GHz, at 125 mV peak at the pins and at the 3.5 GHz tone's source amplitude, as the flat bench does, and the twotone bench's run at 80% of the transistors' full scale. It prints the model's change of conversion from 3.5 GHz less the transistors', pin- and source-referred at each frequency, and the worst of the four as flat_db (row model_flat, within 0.25 dB), and the model's 100 MHz beat at the transistors' tone amplitudes over theirs (beat_err_db). model_flat reads 0.062, 0.150, 0.210, 0.121 and 0.128 dB at tt, ss_cold, ss_hot, ff_hot and ff_cold, the beat within 0.05 dB (`make datasheet`, extracted core). It takes 59 to 74 s a corner (the datasheet's model run, five corners at once on 8 cores). Long records run on the model (`make model-sweeps`, doc/model_sweeps.md).
 
 ## Use
 
@@ -114,7 +115,7 @@ Two commands do all set-up and checking on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages, draws lsq_core, runs every main bench of the whole circuit at tt with the core extracted, and prints a table of figures |
+| `make` | the main job: installs the Python packages, draws lsq_core, runs every main bench of the whole circuit at tt with the core extracted and without mismatch samples, on all cores, and prints a table of figures; 57 s from a fresh clone on 8 cores with nothing else running (`make` on a fresh clone of 8f7ad07, 2026-12-21, with the Python packages already on the machine) |
 | `make test` | draws lsq_core, runs the pytest tests of the measurement scripts, the model, its bench's fits and the datasheet generator, then `signoff run signoff/leesquare.toml` and `signoff run signoff/lsq_core.toml` |
 
 Other targets, outside CI, each recording its results in doc/:

@@ -83,13 +83,15 @@ Min and max are over every corner (tt, ss_cold, ss_hot, ff_hot, ff_cold), typica
 | Bias settling, 2 µs after a 10 µs supply ramp | 0.184 | 0.349 | 0.800 | % | at most 5 (specification) | startup bench, corners run, extracted core |
 | Bias loop phase margin | 87.0 | 89.5 | 91.3 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
 | vr loops' phase margin, worse of two | 67.9 | 74.0 | 78.4 | deg | at least 60 (project) | loop bench, corners run, extracted core |
-| Model against transistors, conversion gain at 3.5 GHz | 0.205 | 0.677 | 1.24 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
-| Model against transistors, full scale | 0.178 | 0.178 | 2.28 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, conversion's shape at 3.1 and 4.8 GHz | 0.0624 | 0.0624 | 0.210 | dB | at most 0.25 (project) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, conversion gain at 3.5 GHz (fit quality) | 0.205 | 0.677 | 1.24 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, full scale (fit quality) | 0.178 | 0.178 | 2.28 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
 | Two-tone spur from the model | 35.6 | 35.7 | 35.7 | dB | at least 36, stretch (specification) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, 100 MHz beat at 80% of full scale | -0.000423 | 0.0358 | 0.0488 | dB | none | model bench, model run, model, fitted to block runs on the extracted core |
 | Unit device fT, nfet_01v8 at l = 0.75 µm and 5.16 µA/µm | | 1.98 | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |
 | Core area, lsq_core as drawn (89.6 x 53.5 µm) | | 4793 | | µm² | none | layout GDS |
 
-The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with one whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5).
+The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with a whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5); since the fit reads the same circuit at 3.5 GHz, those two are fit-quality figures. The figures that no fit reads are the shape of its conversion, from whole-circuit tones at 3.1 and 4.8 GHz at the 3.5 GHz tone's pin level and at its source level, and the 100 MHz beat of the twotone bench's run at the transistors' own tone amplitudes (the design review, RV-1 and OR-3). The shape is the model's conversion against its own at 3.5 GHz less the transistors' likewise, the worst of the four in magnitude; the beat is the model's over the transistors'.
 
 The unit device's fT of 1.98 GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run (105.6 µA in MA's two units, 6.14 µA/µm) the tables give 2.16 GHz.
 

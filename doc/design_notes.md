@@ -148,3 +148,8 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **The fit's range sets the quartic's full scale,** since the law bends beyond u⁴ near full scale. Refitting the ss_cold staircase over levels up to 0.8, 1.0, 1.1, 1.2 and 1.5 of the fit's own full scale gives 243.3, 236.2, 231.6, 229.0 and 228.7 mV against 232.5. The fit reaches 1.2 of its full scale, the top of the model's power sweep, so that the sweep is fitted over almost all its range (fit reach 111 to 120%) and the error stays near 1.5% at worst.
 - **The narrow-shifter fault no longer shows as a gain error.** Fitted at 3.5 GHz, the model follows the faulty core: at ss_hot it holds gain within 0.79% and full scale within 0.81% (430.6 against 427.1 mV), at ss_cold gain within 0.56% but full scale 15.3% low. At tt, ff_hot and ff_cold the faulty law expands over the first fit range (c = +0.21, +0.74, +0.20), so the model finds no full scale and the bench stops; model_gain fails there because it cannot be measured. The fault's full scale (427 and 431 mV at ss_hot and tt, 315 mV at ss_cold) lies outside fs_range (`signoff sim signoff/leesquare.toml model --corner tt,ss_hot --samples 0` and `--corner ss_cold,ff_hot,ff_cold` with tests/faults/narrow_shifter.patch applied, extracted core).
 - **The narrow-shifter fault voided its own row at ff_hot.** With the main shifters at half their fingers the circuit expands over the model's first fit range and never compresses 10% over the staircase at ff_hot, so the model bench stopped there, and signoff judged the fault's model_range row as not run rather than failed, although tt, ss_hot and ff_cold read 413 to 415 mV (the fault run of `.ci/run` on a clean clone). The fit now takes every level once when the first range does not compress, and the bench prints the model's own figures without the full-scale error when the transistors' staircase finds no full scale, as the fs bench gives no figure then. The faulty circuit's model reads 527 mV at ff_hot; the unfaulted circuit's figures are unchanged (`signoff sim signoff/leesquare.toml model --corner tt`, and on a patched copy `--corner ff_hot,ss_cold`).
+- **The model's 3.5 GHz rows could not see a wrong model** (the design review, RV-1 and OR-3). b and c are fitted to a 3.5 GHz staircase of the same circuit, so model_gain and model_fullscale read the fit's residual, and the narrow-shifter fault moved the transistors' conversion by 28% while the gain error read 0.65%. The bench now also runs whole-circuit tones at 3.1 and 4.8 GHz, pin- and source-referred, and holds the shape of the model's conversion to the transistors' within 0.25 dB (model_flat); a limit on conversion itself could not fail, as the band's whole shape is 0.5 dB at the pins. The honest model reads 0.062 to 0.210 dB, worst at ss_hot pin-referred at 4.8 GHz, where the model falls 0.21 dB less than the transistors; source-referred, at a lower pin level, the same corner reads 0.03 dB. That suggests that the transistors compress more at 4.8 GHz than the frequency-blind c gives; no level sweep at 4.8 GHz was run to show it. T(f) held at its 3.5 GHz value reads 0.38 to 0.53 dB and fails at every corner (the model-chain fault) (`make datasheet`, extracted core).
+
+## Main job
+
+- **`make` took 10 min 38 s from a fresh clone** on 8 cores with other load. It ran the ten main benches one after another on one core each, the offset and fs benches with their 30 mismatch samples at tt. It now runs them in one signoff sim without samples on all cores, 57 s on 8 idle cores (README, Use); the samples stay in `make test` and `make datasheet`.
