@@ -49,4 +49,23 @@ xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2 ad=7.033 a
 xcascode3 source3 ncas tail3 vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
 xcascode4 source4 ncas tail4 vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3 ad=4.988 as=4.988 pd=35.56 ps=35.56
 
+* DUMMIES
+* Each end of a drawn run is a dummy finger with its gate and outer side on vss and its inner side on
+* the run's end strip, so that each working finger has a gate on either side; sized as their rows.
+xdummy_source1 source1 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2
+xdummy_source2 source2 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2
+xdummy_source3 source3 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2
+xdummy_source4 source4 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2
+xdummy_tail1 tail1 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2
+xdummy_tail2 tail2 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2
+xdummy_tail4 tail4 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2
+xdummy_cascode_source1 source1 vss vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1
+xdummy_cascode_source2 source2 vss vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1
+xdummy_cascode_source3 source3 vss vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1
+xdummy_cascode_source4 source4 vss vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=1
+xdummy_cascode_tail1 tail1 vss vss vss sky130_fd_pr__nfet_01v8 w=77.4 l=0.15 nf=9
+xdummy_cascode_tail2 tail2 vss vss vss sky130_fd_pr__nfet_01v8 w=77.4 l=0.15 nf=9
+xdummy_cascode_tail3 tail3 vss vss vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3
+xdummy_cascode_tail4 tail4 vss vss vss sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=3
+
 .ends
