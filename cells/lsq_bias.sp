@@ -1,7 +1,7 @@
 .subckt lsq_bias vref tap da db vg nbias ncas pbias vdd vss
 
 * vr = beta * vref plus the PTAT current times the tap's resistance; beta is the full-scale trim
-.param beta = 0.0509 divider_length = 950
+.param beta = 0.0508 divider_length = 950
 
 * CONSTANT-OVERDRIVE PAIR
 * MA is two units and MB eight, at IB a unit: the pair's mismatch sets most of the full-scale spread,

@@ -56,6 +56,7 @@ xdummy_source1 source1 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2
 xdummy_source2 source2 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=0.75 nf=2
 xdummy_source3 source3 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2
 xdummy_source4 source4 vss vss vss sky130_fd_pr__nfet_01v8 w=19.55 l=2.52 nf=2
+xdummy_vdd vdd vss vss vss sky130_fd_pr__nfet_01v8 w=39.1 l=2.52 nf=4
 xdummy_tail1 tail1 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2
 xdummy_tail2 tail2 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2
 xdummy_tail4 tail4 vss vss vss sky130_fd_pr__nfet_01v8 w=48.5 l=1.89 nf=2

@@ -136,6 +136,10 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Uneven coupling of replica_drain to the main sources.** Its bus ran beside the source2 bus (2.0 fF against 0.4 fF to source1). The upper buses were reordered so that sum sits beside source2 (0.88 against 0.41 fF).
 - **Replica at the row ends, tried and left.** It saved about 4 fF on gp and gn, but put 21 fF on source3 and source4 instead of 15 fF, coupled more of the main sources into the replica and took 87 um^2 more.
 - **Tail row of its own finger width.** The tails went to 24.25/1.89 fingers at 1.5 IB (offset attempt 6), so each row now takes the finger width of its own devices, and the tail row is 24.25 um tall; the rows stack by their own widths. Bus heights and via2 counts follow each device's current in IB, which the device table now carries, since a tail finger no longer carries IB. The core measures 83.8 by 52.3 um (4387 um^2), against 82.0 by 36.7 um before.
+- **Common-centroid redraw: flatness_source missed at 3.32 dB at ss_cold** (`signoff sim signoff/leesquare.toml flat envelope --corner ss_cold,ss_hot --samples 0`, first redraw, extracted core). The first dummies had both sides on the net of the strip they ended, and Magic booked that net's whole diffusion (77 um² and 549 um of perimeter on source1) on one such dummy besides the shares of the working fingers, so the main source node read 1022 fF against 840 fF. Each dummy now has its gate and outer side on vss, two dummies back to back join runs whose end nets differ, and the rows are continuous diffusion: 869 fF, flatness_source 2.88 dB (same runs on the redraw).
+- **Links shorted in the redraw** (LVS saw vdd on source1). Each metal3 link took the middle strip of its net, and source1's and source2's fell side by side at the centre of the cascode row, as did a tail link and the vdd link. A link now takes the strip of its net nearest the centre that keeps 0.3 um from the links already drawn.
+- **tail1 shorted to vss** (LVS, and KLayout's connectivity on the drawn GDS). Each row's new vss bus took the height of the core's whole vss current (1.2 um) and ran into the tail1 bus of the cascode row. A bus now takes the current of its own row's devices.
+- **Poly spacing of 0.205 um** between the poly bar of a tail, replica or cascode row and the dummies' poly. The bar now runs along each run of working fingers and stops short of the dummies, whose gates meet above the row; dummies back to back share one contact pad.
 
 ## Behavioural model
 
