@@ -91,6 +91,23 @@ layout: build/requirements.done
 layout_plot: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/lsq_core.gds doc/lsq_core.png 900
 
+# CORE RC
+# Outside CI: the core bench at the five corners with capacitance only (signoff/lsq_core.toml) and with
+# wire resistance too (sweeps/core_rc.toml), recorded in doc/core_rc.md, failures included; rerun
+# with every change to the core's layout (the design review, AR-3). The sims' exit codes are left to
+# scripts/core_rc.py, which lists each corner that missed or gave no figure and then exits 1.
+.PHONY: core-rc
+CORE_RC_RUNS := build/core_rc
+CORE_RC_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+CORE_RC_JOBS ?= 2
+CORE_RC_COMMAND := signoff sim sweeps/core_rc.toml core --corner $(CORE_RC_CORNERS)
+core-rc: build/requirements.done layout
+	rm -rf $(CORE_RC_RUNS)
+	signoff sim signoff/lsq_core.toml core --corner $(CORE_RC_CORNERS) -j $(CORE_RC_JOBS) --out $(CORE_RC_RUNS)/c | tail -n 1
+	$(CORE_RC_COMMAND) -j $(CORE_RC_JOBS) --out $(CORE_RC_RUNS)/rc | tail -n 1
+	python3 scripts/core_rc.py --c $(CORE_RC_RUNS)/c --rc $(CORE_RC_RUNS)/rc --config sweeps/core_rc.toml \
+	  --command "$(CORE_RC_COMMAND) -j $(CORE_RC_JOBS)" --out doc/core_rc.md
+
 # CONTRIBUTORS
 # Outside CI: every device's threshold stepped by 1 mV (passives by 1%) at tt and ss_hot, and the
 # 30-sample offset run, into doc/offset_contributors.md and doc/fullscale_contributors.md.

@@ -187,8 +187,8 @@ Review of the drawn core, the model and the datasheet
    * - LR-2
      - With wire resistance extracted the core's standing current reads 0.96 to 1.39% of 2IB against the 1% row, because the source buses are sized for current alone and fed from one end.
      - voids the standing-current row once wires have resistance
-     - Open. The redraw sizes the buses for under 0.1 mV of drop and feeds them from both ends.
-     - ``make core-rc``, outside CI (open, in signoff/pending).
+     - Each source bus is fed at two mirror points, source1 and source2 carry a metal3 strap and the tails' vss a wide metal2 bus under metal3, all under 0.1 mV from the far finger at IB = 75 uA by hand (doc/design_notes.md, Layout of lsq_core). With RC the standing current reads 0.08 to 0.22% (0.62 to 0.93% before).
+     - ``make core-rc``, outside CI, into doc/core_rc.md.
    * - LR-3
      - Nothing checks the placement, and a swapped finger passes LVS.
      - voids the matching claim
@@ -255,8 +255,8 @@ Reading of the amended plan
    * - AR-3
      - CI extracts capacitance only, so a bus that breaks the IR-drop rule passes CI, and the drawn core's configuration lacked ff_cold.
      - a regression can land
-     - signoff/lsq_core.toml runs the five corners. ``make core-rc`` comes with the redraw's buses.
-     - standing_current row at five corners in CI (worst 0.24% at ff_cold); ``make core-rc`` (open, in signoff/pending).
+     - signoff/lsq_core.toml runs the five corners. ``make core-rc`` records the RC figures beside the C figures, failures listed.
+     - standing_current row at five corners in CI; ``make core-rc`` into doc/core_rc.md.
    * - AR-4
      - The planned leaf rows of the output pair and lsq_input could not fail on the leaf alone.
      - rows that cannot fail

@@ -58,24 +58,30 @@ TAILS = "xTuxxWuUtTtTuUuUtTvVtTuUuUtTtTuUwXXUtX"
 CASCODES = "xnxxkxxmMmMxxkKkKxxpPxxmMmMxxkKkKkKkKxXmMmMmMmMXXkKkKXXnNXXmMmMXXkKkKXXMXXPX"
 
 # gate strips: net -> level, positive above the row, negative below; "bar" joins the gates of a
-# row's one net in poly; buses: metal2 over the lower and the upper half of the row; the replica's
-# quiet sources keep source1 and source2, which swing in antiphase, apart
+# row's one net in poly; buses: metal2 over the lower and the upper half of the row, or over the
+# spans given in "ranges" (um from the row's foot); the replica's quiet sources keep source1 and
+# source2, which swing in antiphase, apart. straps: net -> metal2 height, metal3 below and above the
+# bus's centre, for the buses that IR drop sizes (doc/design_notes.md, Layout of lsq_core).
 ROWS = [
     dict(name="tails", fingers=TAILS, gates={"nbias": -1, "vss": 1}, bar=True,
-         buses=(["vss"], ["tail4", "tail3", "tail2", "tail1"])),
+         buses=(["vss"], ["tail4", "tail3", "tail2", "tail1"]), ranges=((0.5, 11.625), (17.6, 23.75)),
+         straps={"vss": (10.6, 7.2, 10.7)}),
     dict(name="replica", fingers=REPLICA, gates={"vcm": -1, "vss": 1}, bar=True,
          buses=(["vss", "source3", "source4"], ["replica_drain", "vdd"])),
     dict(name="cascodes", fingers=CASCODES, gates={"ncas": -1, "vss": 1}, bar=True,
          buses=(["vss", "tail1", "tail2", "tail3", "tail4"], ["source4", "source3", "source2", "source1"])),
     dict(name="squarer", fingers=SQUARER, gates={"gp": -1, "gn": 1, "vss": 2}, bar=False,
-         buses=(["vss", "source1", "source2"], ["sum", "vdd"])),
+         buses=(["vss", "source1", "source2"], ["sum", "vdd"]),
+         straps={"source1": (0.525, 0.75, 0.75), "source2": (0.525, 0.75, 0.75)}),
 ]
-# net, lower row, upper row, row whose strip of the net places the link
-LINKS = [("tail1", "tails", "cascodes", "cascodes"), ("tail2", "tails", "cascodes", "cascodes"),
-         ("tail3", "tails", "cascodes", "cascodes"), ("tail4", "tails", "cascodes", "cascodes"),
-         ("source3", "replica", "cascodes", "cascodes"), ("source4", "replica", "cascodes", "cascodes"),
-         ("source1", "cascodes", "squarer", "cascodes"), ("source2", "cascodes", "squarer", "cascodes"),
-         ("vdd", "replica", "squarer", "squarer")]
+# net, lower row, upper row, link positions. Each source bus is fed at two mirror points near its
+# quarter points, and vdd at both ends of the squarer row, clear of the source straps; the tails
+# nets keep one link, since their drop moves only the tails' Vds.
+LINKS = [("tail1", "tails", "cascodes", [-0.44]), ("tail2", "tails", "cascodes", [2.2]),
+         ("tail3", "tails", "cascodes", [7.48]), ("tail4", "tails", "cascodes", [-7.48]),
+         ("source3", "replica", "cascodes", [-16.86, 16.86]), ("source4", "replica", "cascodes", [-5.62, 5.62]),
+         ("source1", "cascodes", "squarer", [-11.44, 11.44]), ("source2", "cascodes", "squarer", [-13.52, 13.52]),
+         ("vdd", "replica", "squarer", [-26.2, 26.2])]
 
 # PITCHES (um)
 LEVEL = 0.7        # pitch of gate contact strips beyond the diffusion
@@ -148,11 +154,13 @@ def draw_row(cell, row, y0):
     # half, so that neighbouring stripes of the RF nets and of vdd or the tails hardly overlap.
     middle = y0 + width / 2
     bus_y, half = {}, {}
-    for group, (low, high) in zip(row["buses"], ((y0 + 0.5, middle - 0.5), (middle + 0.5, y0 + width - 0.5))):
+    halves = ((y0, middle), (middle, y0 + width))
+    ranges = [(y0 + a, y0 + b) for a, b in row.get("ranges", ((0.5, width / 2 - 0.5), (width / 2 + 0.5, width - 0.5)))]
+    for group, (low, high), stripe in zip(row["buses"], ranges, halves):
         step = (high - low) / max(len(group) - 1, 1)
         for k, net in enumerate(group):
             bus_y[net] = snap(low + k * step if len(group) > 1 else (low + high) / 2)
-            half[net] = (low - 0.5, high + 0.5)
+            half[net] = stripe
     row["bus_y"] = bus_y
     licons = column(y0, y0 + width, 0.17, 0.34, 0.06)
     for x, net in strips:
@@ -253,30 +261,24 @@ def build():
     y_max = extents[-1][3] + RING_CLEARANCE
 
     # LINKS BETWEEN ROWS
-    # metal3 at the net's strip in the placing row nearest the centre that keeps 0.3 um from the links
-    # already drawn, with enough via2 at each end for the net's current
+    # metal3 at the written positions, with enough via2 at each end for the link's share of the current
     drawn = []
-    for net, lower, upper, placing in LINKS:
+    for net, lower, upper, xs in LINKS:
         y_low, y_high = rows[lower]["bus_y"][net], rows[upper]["bus_y"][net]
         current = UNIT_CURRENT * max(sum(DEVICES[name][6] for name in DEVICES if DEVICES[name][k] == net)
                                      for k in (0, 2))
-        count = math.ceil(current / VIA2_LIMIT)
+        count = math.ceil(current / len(xs) / VIA2_LIMIT)
         offsets = [0.4 * (k - (count - 1) / 2) for k in range(count)]
         reach = offsets[-1] + 0.2
-        for x in sorted((x + SD / 2 for x, n in rows[placing]["strips"] if n == net), key=abs):
-            if all(abs(x - other) > reach + other_reach + 0.3 or y_low > top + 0.5 or y_high < bottom - 0.5
-                   for other, other_reach, bottom, top in drawn):
-                break
-        else:
-            sys.exit(f"layout_core: no room for the link of {net}")
-        drawn.append((x, reach, y_low, y_high))
-        for name in (lower, upper):
-            span = rows[name]["bus_x"][net]
-            span[:] = [min(span[0], x - reach - 0.2), max(span[1], x + reach + 0.2)]
-        for y in (y_low, y_high):
-            for offset in offsets:
-                cut(cell, STACK[MET2][0], x + offset, y, 0.2)
-        box(cell, MET3, x + offsets[0] - 0.2, y_low - 0.2, x + offsets[-1] + 0.2, y_high + 0.2)
+        for x in xs:
+            drawn.append((net, x, reach, y_low, y_high))
+            for name in (lower, upper):
+                span = rows[name]["bus_x"][net]
+                span[:] = [min(span[0], x - reach - 0.2), max(span[1], x + reach + 0.2)]
+            for y in (y_low, y_high):
+                for offset in offsets:
+                    cut(cell, STACK[MET2][0], x + offset, y, 0.2)
+            box(cell, MET3, x + offsets[0] - 0.2, y_low - 0.2, x + offsets[-1] + 0.2, y_high + 0.2)
 
     # RESISTOR TO THE REPLICA DRAINS
     span = replica["bus_x"][drain]
@@ -288,6 +290,7 @@ def build():
         for offset in (-0.2, 0.2):
             cut(cell, STACK[MET2][0], inner_head + offset, y, 0.2)
     box(cell, MET3, inner_head - 0.4, resistor_y - 0.2, inner_head + 0.4, replica["bus_y"][drain] + 0.2)
+    # BUSES
     for row in order:
         present = {finger["device"] for finger in row["placement"]} - {"dummy"}
         for net, (a, b) in row["bus_x"].items():
@@ -295,8 +298,36 @@ def build():
             # the whole current of the row's devices on the net may come from one end
             current = UNIT_CURRENT * max(sum(DEVICES[name][6] for name in present if DEVICES[name][k] == net)
                                          for k in (0, 2))
-            height = max(BUS, snap(current / METAL_LIMIT))
+            height = max(BUS, snap(current / METAL_LIMIT), row.get("straps", {}).get(net, (0,))[0])
             box(cell, MET2, a, y - height / 2, b, y + height / 2)
+            row.setdefault("heights", {})[net] = height
+
+    # STRAPS
+    # metal3 over a bus with a via2 column at each strip, cut 0.4 um clear of another net's link that
+    # crosses it; across the cut the bus widens in metal2 up to its neighbours
+    for row in order:
+        for net, (_, below, above) in row.get("straps", {}).items():
+            y, (a, b) = row["bus_y"][net], row["bus_x"][net]
+            bottom, top = y - below, y + above
+            cuts = sorted((x - reach - 0.4, x + reach + 0.4) for other, x, reach, y_low, y_high in drawn
+                          if other != net and y_low < top and y_high > bottom)
+            pieces, start = [], a
+            for left, right in cuts:
+                if a < left and right < b:
+                    pieces.append((start, left))
+                    start = right
+                    low = max(n + row["heights"][m] / 2 for m, n in row["bus_y"].items() if n < y) + 0.2
+                    high = min(n - row["heights"][m] / 2 for m, n in row["bus_y"].items() if n > y) - 0.2
+                    box(cell, MET2, left - 0.2, low, right + 0.2, high)
+            pieces.append((start, b))
+            height = row["heights"][net]
+            links = [(x, reach) for other, x, reach, *_ in drawn if other == net]
+            for left, right in pieces:
+                box(cell, MET3, left, bottom, right, top)
+                for strip in (x + SD / 2 for x, n in row["strips"] if n == net):
+                    if left + 0.3 < strip < right - 0.3 and all(abs(strip - x) > reach + 0.3 for x, reach in links):
+                        for yc in column(y - height / 2, y + height / 2, 0.2, 0.4, 0.04):
+                            cut(cell, STACK[MET2][0], strip, yc, 0.2)
 
     # SUBSTRATE TAP RING
     # with a bar between each two rows, since no diffusion may lie 15 um or more from a tap (LU.2)

@@ -136,6 +136,19 @@ Each entry is a design failure met while building leesquare, with its cause and 
 - **Uneven coupling of replica_drain to the main sources.** Its bus ran beside the source2 bus (2.0 fF against 0.4 fF to source1). The upper buses were reordered so that sum sits beside source2 (0.88 against 0.41 fF).
 - **Replica at the row ends, tried and left.** It saved about 4 fF on gp and gn, but put 21 fF on source3 and source4 instead of 15 fF, coupled more of the main sources into the replica and took 87 um^2 more.
 - **Tail row of its own finger width.** The tails went to 24.25/1.89 fingers at 1.5 IB (offset attempt 6), so each row now takes the finger width of its own devices, and the tail row is 24.25 um tall; the rows stack by their own widths. Bus heights and via2 counts follow each device's current in IB, which the device table now carries, since a tail finger no longer carries IB. The core measures 83.8 by 52.3 um (4387 um^2), against 82.0 by 36.7 um before.
+- **Standing current 0.62 to 0.93% with wire resistance** (the design review, LR-2). The buses were sized for current alone and each fed from one link: source1 and source2 in the squarer row on 0.525 um of metal2 from a link near the centre, source3 and source4 on 0.5 um of metal2 from a link near one end of the replica row, the tails' vss on 1.2 um of metal2 with the port at the row's centre. The core bench with RC (`signoff sim sweeps/core_rc.toml core`, the five corners) read 0.810, 0.899, 0.619, 0.747 and 0.929% at tt, ss_cold, ss_hot, ff_hot and ff_cold (0.021 to 0.147% with C only). Each source bus is now fed at two mirror points near its quarter points (source1 at ±11.44, source2 at ±13.52, source3 at ±16.86, source4 at ±5.62 um), source1 and source2 carry a 1.5 um metal3 strap, and the tails' vss a 10.6 um metal2 bus under 17.9 um of metal3; vdd comes into the squarer row at both ends (±26.2 um), clear of the straps. Where source2's link crosses source1's strap, the strap is cut for 1.4 um and source1's metal2 widens to 2.97 um. The rows' letters, the devices and the core's outline (90.3 by 66.1 um, 5964 um^2) are unchanged. `make core-rc` now reads 0.210, 0.212, 0.076, 0.198 and 0.222%; C only is unchanged.
+
+  The hand drop from the far finger to its link, at IB = 75 uA (ff_cold, LR-5: 1.32 times tt's 57 uA; the script's UNIT_CURRENT of 70 uA sizes current only). r = sheet/width, 0.125 ohm/sq for metal1 and metal2, 0.047 for metal3 (the kit's Magic tech file); current spread evenly over a length l and leaving one end drops I·r·l/2. The strip-by-strip sum (scratch script over the drawn strips) is beside it.
+
+  | Bus | Current | Old: r, fed from | Old drop | New: r, fed from | New drop |
+  |---|---|---|---|---|---|
+  | source1, squarer | 21 IB, 1.575 mA | 0.238 ohm/um, one link at -0.88 um | 0.79 mA × 0.238 × 24.8/2 = 2.3 mV (2.5) | 0.0277 ohm/um, links at ±11.44 um | 0.358 mA × 0.0277 × 12.5/2 = 62 uV, + 0.358 mA × (0.042 - 0.028) × 1.4 = 7 uV at the cut (81 uV) |
+  | source2, squarer | 21 IB, 1.575 mA | 0.238 ohm/um, one link at 1.76 um | 2.3 mV (2.7) | 0.0277 ohm/um, links at ±13.52 um | 0.358 mA × 0.0277 × 12.5/2 = 62 uV (74 uV) |
+  | source3, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at -15.84 um | 0.11 mA × 0.25 × 33 = 0.9 mV (0.93) | 0.25 ohm/um, links at ±16.86 um, midway between the two strips a side | 75 uA × 0.25 × 2.81 = 53 uV |
+  | source4, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at 15.84 um | 0.11 mA × 0.25 × 24 = 0.7 mV (0.89) | 0.25 ohm/um, links at ±5.62 um | 53 uV |
+  | vss, tails | 48 IB, 3.6 mA | 0.104 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.104 × 41.4/2 = 3.9 mV (3.4) | 0.00215 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.00215 × 41.4/2 = 80 uV (70 uV; 92 uV if fed from the ends alone) |
+
+  The tail, vdd, sum and replica_drain buses keep one link and their current sizing: their drop moves only drains (the tails' drains under the cascodes, the shifters' and units' drains), not a finger's Vgs. The vss buses of the other rows carry only the dummies' leakage. The bench's single vss port sits at the tails row's centre, so in the RC run vss is fed there as well as through the ring at both row ends; the hand drop is the same for either feed. What the RC run still adds over C only (about -0.06%) lies inside the fingers: half of each source strip is li1 and each strip has one via1, which no bus change reaches.
 
 ## Behavioural model
 
