@@ -60,8 +60,8 @@ CASCODES = "xnxxkxxmMmMxxkKkKxxpPxxmMmMxxkKkKkKkKxXmMmMmMmMXXkKkKXXnNXXmMmMXXkKk
 
 # gate strips: net -> level, positive above the row, negative below; "bar" joins the gates of a
 # row's one net in poly; buses: metal2 over the lower and the upper half of the row, or over the
-# spans given in "ranges" (um from the row's foot); the replica's quiet sources keep source1 and
-# source2, which swing in antiphase, apart. straps: net -> metal2 height, metal3 below and above the
+# spans given in "ranges" (um from the row's foot); vss or the replica's quiet sources keep source1
+# and source2, which swing in antiphase, apart. straps: net -> metal2 height, metal3 below and above the
 # bus's centre, for the buses that IR drop sizes (doc/design_notes.md, Layout of lsq_core).
 ROWS = [
     dict(name="tails", fingers=TAILS, gates={"nbias": -1, "vss": 1}, bar=True,
@@ -70,9 +70,9 @@ ROWS = [
     dict(name="replica", fingers=REPLICA, gates={"vcm": -1, "vss": 1}, bar=True,
          buses=(["vss", "source3", "source4"], ["replica_drain", "vdd"])),
     dict(name="cascodes", fingers=CASCODES, gates={"ncas": -1, "vss": 1}, bar=True,
-         buses=(["vss", "tail1", "tail2", "tail3", "tail4"], ["source4", "source3", "source2", "source1"])),
+         buses=(["tail1", "tail2", "tail3", "tail4"], ["source1", "source3", "vss", "source4", "source2"])),
     dict(name="squarer", fingers=SQUARER, gates={"gp": -1, "gn": 1, "vss": 2}, bar=False,
-         buses=(["vss", "source1", "source2"], ["sum", "vdd"]),
+         buses=(["source1", "vss", "source2"], ["sum", "vdd"]),
          straps={"source1": (0.525, 0.75, 0.75), "source2": (0.525, 0.75, 0.75)}),
 ]
 # net, lower row, upper row, link positions. Each source bus is fed at two mirror points near its
@@ -317,7 +317,8 @@ def build():
                 if a < left and right < b:
                     pieces.append((start, left))
                     start = right
-                    low = max(n + row["heights"][m] / 2 for m, n in row["bus_y"].items() if n < y) + 0.2
+                    low = max([n + row["heights"][m] / 2 + 0.2 for m, n in row["bus_y"].items() if n < y]
+                              + [row["y0"]])
                     high = min(n - row["heights"][m] / 2 for m, n in row["bus_y"].items() if n > y) - 0.2
                     box(cell, MET2, left - 0.2, low, right + 0.2, high)
             pieces.append((start, b))
