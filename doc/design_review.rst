@@ -182,8 +182,8 @@ Review of the drawn core, the model and the datasheet
    * - LR-1
      - The core is mirror-symmetric but not in common centroid: the shifters' and replica pairs' finger centroids sit apart, the cascodes are not interleaved, and the squarer row has diffusion breaks without dummies. A bow in threshold across the row gives about +1.1% of offset in the squarer row and -0.6% in the tail row.
      - misses the layout the specification asks for; loses offset margin
-     - Open. The redraw puts each matched set on one centroid with sensitivity-weighted first and second moments at zero per row and axis, and dummies at every island end.
-     - The placement test of the redraw (open, in signoff/pending).
+     - The core is redrawn from four literal rows (tails, replica, cascodes, squarer), one letter a finger with dummies written in. Each set is mirrored about its row's centre, the cascodes' odd counts turned about it with partners swapped; each unit sits with its own shifter and the main tails with the replica tails, with sensitivity-weighted second moments of -0.064, -0.023, +0.013 and -0.019% for a 1 mV bow at the row's ends; diffusion is continuous along each row and every run ends in a dummy.
+     - tests/test_placement.py in CI: the gates read back from the drawn GDS, shared centroids, weighted moments, dummies and orientation, with hand-made rows as known answers.
    * - LR-2
      - With wire resistance extracted the core's standing current reads 0.96 to 1.39% of 2IB against the 1% row, because the source buses are sized for current alone and fed from one end.
      - voids the standing-current row once wires have resistance
@@ -192,8 +192,8 @@ Review of the drawn core, the model and the datasheet
    * - LR-3
      - Nothing checks the placement, and a swapped finger passes LVS.
      - voids the matching claim
-     - Open, with LR-1.
-     - The placement test and its planted swapped-finger patch (open, in signoff/pending).
+     - The placement test of LR-1, and a planted patch that swaps two cascode fingers in a copy of the script, which the test must fail (cascode1 and cascode2 centroids move to ±1.46 um, 8.8% of the row's half-length against 1%).
+     - tests/test_placement.py with tests/faults/swapped_finger.patch, in CI.
    * - LR-4
      - Offset sigma was 2.93% at ss_hot on 100 samples of a seed that CI does not use, so about one draw in six would miss the offset row there.
      - loses margin on offset_3sigma
@@ -250,8 +250,8 @@ Reading of the amended plan
    * - AR-2
      - A placement test on equal second moments of main and replica units pairs the wrong devices; the bow cancels only unit against its own shifter and main tails against replica tails.
      - voids the placement test
-     - Open, with LR-1: per row and axis the sensitivity-weighted moments of the contributor table vanish.
-     - The placement test and its swapped-finger patch (open, in signoff/pending).
+     - Per row the placement test holds Σ s·⟨x⟩ and Σ s·⟨x²⟩, with s from the offset contributor table at ss_hot, to at most 0.1% of offset for 1 mV at the row's ends, and Σ s to at most 0.1 per row; M1 and M2 sit at the shifters' rms distance and M5 and M6 at M7 and M8's.
+     - tests/test_placement.py and its swapped-finger patch, in CI.
    * - AR-3
      - CI extracts capacitance only, so a bus that breaks the IR-drop rule passes CI, and the drawn core's configuration lacked ff_cold.
      - a regression can land

@@ -116,8 +116,13 @@ def islands(row):
             if finger[1] != "dummy":
                 continue
             working = [j for j in (k - 1, k + 1) if 0 <= j < len(island) and island[j][1] != "dummy"]
-            if len(working) != 1:
-                sys.exit(f"layout_core: dummy {k} of the {row['name']} row needs one working neighbour")
+            if len(working) > 1:
+                sys.exit(f"layout_core: dummy {k} of the {row['name']} row sits between two working fingers")
+            if not working:
+                # inside a group of dummies: all on vss, which LVS drops
+                length = next(finger[3] for finger in island if finger[1] != "dummy")
+                island[k] = ["vss", "dummy", "vss", length]
+                continue
             neighbour = island[working[0]]
             if working[0] > k:
                 island[k] = ["vss", "dummy", neighbour[0], neighbour[3]]

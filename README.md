@@ -26,7 +26,7 @@ The squarer is the MOS square-law cell with threshold-cancelling shifters. Each 
 | vref | in | 1.2 V reference, through 100 ohm in the benches; draws 2.25 to 3.12 uA |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq_bias, lsq_ota, lsq_ptat, and `leesquare.sp`, which only wires them. lsq_core is drawn by `scripts/layout_core.py` (gdstk), mirror-symmetric about M1 and M2 (its common-centroid redraw is still to come), and every bench of the sign-off simulates it extracted from that layout. The runs that are not on the extracted core say so: the contributor steps, the quasi-static and segmented runs of `make nqs`, and the bias sweep of `make sweeps` use the schematic core.
+One file a block, in `cells/`: lsq_input, lsq_core, lsq_output (used twice), lsq_bias, lsq_ota, lsq_ptat, and `leesquare.sp`, which only wires them. lsq_core is drawn by `scripts/layout_core.py` (gdstk, with the drawing primitives of `scripts/layout_primitives.py`) from four literal rows in common centroid, with dummies at every run end and buses sized for IR drop, and every bench of the sign-off simulates it extracted from that layout; tests/test_placement.py reads the placement back from the drawn GDS. The runs that are not on the extracted core say so: the contributor steps, the quasi-static and segmented runs of `make nqs`, and the bias sweep of `make sweeps` use the schematic core.
 
 ![lsq_core](doc/lsq_core.png)
 
