@@ -49,7 +49,7 @@ The figures come from runs of 2026-12-21 on one circuit: the datasheet runs (`ma
 | model_gain: model against transistors, conversion gain at 3.5 GHz (fit quality) | at most 10% | 0.68% | 1.24% | ss_hot | met |
 | model_spur (stretch): two-tone spur from the model | at least 36 dB | 35.65 dB | 35.60 dB | ff_hot | unmet, printed |
 
-The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic. The locked offset draw reads σ 1.96, 1.97, 2.45, 2.19 and 1.72% at tt, ss_cold, ss_hot, ff_hot and ff_cold. On 200 samples of another seed (doc/offset_yield.md, `make offset-yield`) σ is 2.35% at ss_hot (95% interval 2.14 to 2.61%) and 2.11% at ff_hot, with mean ± 3σ at -7.96/+6.14% and -7.01/+5.65%, over the 2.2% that the margins aim at; that aim stands in signoff/pending.
+The model's spur misses its 36 dB stretch, as DR-10 of the design review expects of a quartic. The locked offset draw reads σ 1.96, 1.97, 2.45, 2.19 and 1.72% at tt, ss_cold, ss_hot, ff_hot and ff_cold. On 200 samples of another seed (doc/offset_yield.md, `make offset-yield`) σ is 2.34% at ss_hot (95% interval 2.13 to 2.59%) and 2.10% at ff_hot, with mean ± 3σ at -7.75/+6.29% and -6.83/+5.77%, over the 2.2% that the margins aim at; that aim stands in signoff/pending.
 
 Rows of our own, from the design reviews:
 
@@ -80,11 +80,11 @@ Rows of our own, from the design reviews:
 | model_flat: the model's conversion at 3.1 and 4.8 GHz against its own at 3.5 GHz, less the transistors' likewise, pin- and source-referred | at most 0.25 dB | 0.062 dB | 0.210 dB | ss_hot | met |
 | model_range: the model's own full scale | 200 to 300 mV | 250.5 mV | 230.3 mV | ss_hot | met |
 
-The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). The core bench also prints each source node's capacitance: 0.80 to 0.89 pF on the main path's 21 IB against 0.56 to 0.59 pF on the replica's 3 IB, 4.6 to 4.9 times the main path's per current, which the sleep mode's wake must answer. The core measures 89.6 by 53.5 um (4793 um², 4387 um² before). The leesquare configuration's three faults: a PTAT start-up load with its gate on vdd must fail bias_settle; the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt; and the model's T(f) held at its 3.5 GHz value, a slip in the model's own chain, must fail model_flat, which it does at every corner (0.38 to 0.53 dB).
+The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). With wire resistance extracted (`make core-rc`, doc/core_rc.md) it reads -0.222 to -0.076% (worst ff_cold). The core bench also prints each source node's capacitance: 0.85 to 0.93 pF on the main path's 21 IB against 0.58 to 0.61 pF on the replica's 3 IB, 4.4 to 4.7 times the main path's per current, which the sleep mode's wake must answer. The core is drawn in four rows (tails, replica, cascodes, squarer), each a literal string of fingers in common centroid with a dummy at every run end; tests/test_placement.py reads the gates back from the drawn GDS and checks each set's centroid, the sensitivity-weighted first and second moments per row, the dummies and the orientation, and fails on a planted swap of two cascode fingers. The source buses are fed from both ends and the tails' vss bus is strapped, for under 0.1 mV from the far finger (doc/design_notes.md, Layout of lsq_core). The core measures 95.9 by 66.1 um (6336 um², 4793 um² before the redraw). The leesquare configuration's three faults: a PTAT start-up load with its gate on vdd must fail bias_settle; the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt; and the model's T(f) held at its 3.5 GHz value, a slip in the model's own chain, must fail model_flat, which it does at every corner (0.38 to 0.53 dB).
 
 Other figures, each from the run that its document names: full scale over -40 to 85 C (doc/sweeps.md and the datasheet); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
-signoff/pending lists the 2.2% offset aim, the model's shape row and its fault (the next issue), and the parts not built yet: the core's common-centroid redraw with its placement test, swapped-finger fault and RC record, the sleep mode, and the drawing of the other leaves.
+signoff/pending lists the 2.2% offset aim and the parts not built yet: the sleep mode with its fault, the drawing of the other leaves and the assembled top level.
 
 ## Hook-up
 
@@ -143,7 +143,7 @@ The project needs these tools, which this kind of machine provides: ngspice (45)
 | cells/ | the SPICE subcircuits, each size with its reason |
 | benches/ | one ngspice deck a bench, plus the shared front end, full-scale search and headroom probes |
 | model/ | the behavioural model (model.py), its command bench (bench.py) and its long sweeps (sweeps.py) |
-| scripts/ | the measurement script (DFT and bandwidth), the layout script and its plot, the sizing tables, the contributor steps, the offset-yield record, the datasheet generator, the collation of outside-CI runs |
+| scripts/ | the measurement script (DFT and bandwidth), the layout script, its drawing primitives (finger row, contact column, via stack, tap bar, res_high_po strip, MIM plate) and its plot, the core-rc record, the sizing tables, the contributor steps, the offset-yield record, the datasheet generator, the collation of outside-CI runs |
 | sizing/ | the sizing deck |
 | sweeps/ | decks and configurations for the runs outside CI (bias sweep, crossings, segmented channel, contributors, the output interface) |
 | signoff/ | the two configurations (leesquare.toml for the whole circuit, lsq_core.toml for the drawn core), the locked limits and the pending list |

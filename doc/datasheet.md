@@ -56,60 +56,60 @@ Min and max are over every corner (tt, ss_cold, ss_hot, ff_hot, ff_cold), typica
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Full-scale input range, peak differential at the pins | 233 | 256 | 259 | mV | 200 to 300 (specification); 230 to 270 (project) | fs bench, corners run, extracted core |
-| Conversion gain K, 3.5 GHz | 1.39 | 1.93 | 2.98 | V/V² | none | fs bench, corners run, extracted core |
-| Full-scale output, 0.9·K·FS² | 82.8 | 114 | 148 | mV | none | fs bench, corners run, extracted core |
-| Output change, 3.5 GHz tone at 250 mV peak | 78.7 | 109 | 165 | mV | at least 100 at tt (specification) | swing bench, corners run, extracted core |
-| Envelope bandwidth, -3 dB | 631 | 812 | 1052 | MHz | at least 500 (specification) | envelope bench, corners run, extracted core |
-| Flatness, 3.1 to 4.8 GHz against 3.5 GHz, pin-referred | 0.365 | 0.365 | 0.512 | dB | at most 3 (specification) | flat bench, corners run, extracted core |
-| Flatness, source-referred | 2.41 | 2.63 | 2.85 | dB | at most 3 (project) | flat bench, corners run, extracted core |
-| Two-tone spur, 100 MHz tone over 200 MHz spur at 80% of full scale | 35.4 | 36.0 | 36.3 | dB | at least 30 (specification) | twotone bench, corners run, extracted core |
-| Second-harmonic rejection, worst tone of 3.1 to 4.8 GHz | 25.5 | 29.2 | 32.5 | dB | at least 20 (project) | flat bench, corners run, extracted core |
-| Input capacitance per pin, 3.1 GHz | 572 | 593 | 609 | fF | none | flat bench, corners run, extracted core |
-| Input capacitance per pin, 4.8 GHz | 593 | 612 | 630 | fF | none | flat bench, corners run, extracted core |
-| Supply current, 250 mV tone | 2.51 | 3.21 | 4.42 | mA | at most 3.6 at tt (specification) | idd bench, corners run, extracted core |
+| Full-scale input range, peak differential at the pins | 234 | 256 | 258 | mV | 200 to 300 (specification); 230 to 270 (project) | fs bench, corners run, extracted core |
+| Conversion gain K, 3.5 GHz | 1.35 | 1.87 | 2.90 | V/V² | none | fs bench, corners run, extracted core |
+| Full-scale output, 0.9·K·FS² | 80.1 | 110 | 144 | mV | none | fs bench, corners run, extracted core |
+| Output change, 3.5 GHz tone at 250 mV peak | 76.0 | 106 | 160 | mV | at least 100 at tt (specification) | swing bench, corners run, extracted core |
+| Envelope bandwidth, -3 dB | 634 | 814 | 1050 | MHz | at least 500 (specification) | envelope bench, corners run, extracted core |
+| Flatness, 3.1 to 4.8 GHz against 3.5 GHz, pin-referred | 0.386 | 0.396 | 0.556 | dB | at most 3 (specification) | flat bench, corners run, extracted core |
+| Flatness, source-referred | 2.48 | 2.70 | 2.93 | dB | at most 3 (project) | flat bench, corners run, extracted core |
+| Two-tone spur, 100 MHz tone over 200 MHz spur at 80% of full scale | 35.4 | 35.9 | 36.2 | dB | at least 30 (specification) | twotone bench, corners run, extracted core |
+| Second-harmonic rejection, worst tone of 3.1 to 4.8 GHz | 25.6 | 29.2 | 32.4 | dB | at least 20 (project) | flat bench, corners run, extracted core |
+| Input capacitance per pin, 3.1 GHz | 576 | 598 | 614 | fF | none | flat bench, corners run, extracted core |
+| Input capacitance per pin, 4.8 GHz | 599 | 618 | 636 | fF | none | flat bench, corners run, extracted core |
+| Supply current, 250 mV tone | 2.50 | 3.20 | 4.40 | mA | at most 3.6 at tt (specification) | idd bench, corners run, extracted core |
 | SNR, 500 MHz bandwidth, full-scale DC input, from .noise | 54.4 | 57.6 | 60.8 | dB | at least 40 (specification) | snr bench, corners run, extracted core |
-| Output noise, 10 kHz to 500 MHz, at full scale | 333 | 382 | 457 | µV rms | none | snr bench, corners run, extracted core |
-| Output common mode, zero input | 460 | 741 | 991 | mV | none | interface bench, interface run, extracted core |
-| Output resistance per output, 1 MHz | 447 | 587 | 743 | Ω | none | interface bench, interface run, extracted core |
-| Largest load per output for a 500 MHz envelope | 221 | 383 | 603 | fF | none; 100 fF in the benches | interface bench, interface run, extracted core |
-| Supply rejection, 1 MHz, zero input | 51.4 | 55.4 | 63.8 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 100 MHz, zero input | 11.8 | 15.1 | 21.5 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 1 MHz, half of full scale | 36.5 | 41.1 | 48.0 | dB | none | interface bench, interface run, extracted core |
-| Supply rejection, 100 MHz, half of full scale | 12.1 | 15.2 | 21.9 | dB | none | interface bench, interface run, extracted core |
+| Output noise, 10 kHz to 500 MHz, at full scale | 335 | 384 | 455 | µV rms | none | snr bench, corners run, extracted core |
+| Output common mode, zero input | 461 | 742 | 992 | mV | none | interface bench, interface run, extracted core |
+| Output resistance per output, 1 MHz | 448 | 588 | 745 | Ω | none | interface bench, interface run, extracted core |
+| Largest load per output for a 500 MHz envelope | 222 | 383 | 602 | fF | none; 100 fF in the benches | interface bench, interface run, extracted core |
+| Supply rejection, 1 MHz, zero input | 52.1 | 55.5 | 65.3 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 100 MHz, zero input | 11.5 | 14.7 | 21.1 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 1 MHz, half of full scale | 36.9 | 41.6 | 48.4 | dB | none | interface bench, interface run, extracted core |
+| Supply rejection, 100 MHz, half of full scale | 11.8 | 14.9 | 21.5 | dB | none | interface bench, interface run, extracted core |
 | vref current | 2.26 | 2.63 | 3.14 | µA | none | interface bench, interface run, extracted core |
-| Output offset at zero input, of the sample's own full-scale output: least mean - 3σ, mean at tt, greatest mean + 3σ | -8.14 | -0.52 | 6.59 | % | -10 to 10 at mean ± 3σ (specification) | offset bench, samples run, extracted core |
-| Full scale of every mismatch sample | 215.4 | 251.2 (mean) | 271.7 | mV | 200 to 300 (project) | offset bench, samples run, extracted core |
-| Bias settling, 2 µs after a 10 µs supply ramp | 0.184 | 0.349 | 0.800 | % | at most 5 (specification) | startup bench, corners run, extracted core |
-| Bias loop phase margin | 87.0 | 89.5 | 91.3 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
+| Output offset at zero input, of the sample's own full-scale output: least mean - 3σ, mean at tt, greatest mean + 3σ | -6.95 | -0.19 | 6.20 | % | -10 to 10 at mean ± 3σ (specification) | offset bench, samples run, extracted core |
+| Full scale of every mismatch sample | 212.7 | 251.1 (mean) | 277.8 | mV | 200 to 300 (project) | offset bench, samples run, extracted core |
+| Bias settling, 2 µs after a 10 µs supply ramp | 0.185 | 0.350 | 0.883 | % | at most 5 (specification) | startup bench, corners run, extracted core |
+| Bias loop phase margin | 86.9 | 89.5 | 91.3 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
 | vr loops' phase margin, worse of two | 67.9 | 74.0 | 78.4 | deg | at least 60 (project) | loop bench, corners run, extracted core |
-| Model against transistors, conversion's shape at 3.1 and 4.8 GHz | 0.0624 | 0.0624 | 0.210 | dB | at most 0.25 (project) | model bench, model run, model, fitted to block runs on the extracted core |
-| Model against transistors, conversion gain at 3.5 GHz (fit quality) | 0.205 | 0.677 | 1.24 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
-| Model against transistors, full scale (fit quality) | 0.178 | 0.178 | 2.28 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, conversion's shape at 3.1 and 4.8 GHz | 0.0707 | 0.0707 | 0.221 | dB | at most 0.25 (project) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, conversion gain at 3.5 GHz (fit quality) | 0.178 | 0.687 | 1.27 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, full scale (fit quality) | 0.263 | 0.263 | 2.22 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
 | Two-tone spur from the model | 35.6 | 35.7 | 35.7 | dB | at least 36, stretch (specification) | model bench, model run, model, fitted to block runs on the extracted core |
-| Model against transistors, 100 MHz beat at 80% of full scale | -0.000423 | 0.0358 | 0.0488 | dB | none | model bench, model run, model, fitted to block runs on the extracted core |
+| Model against transistors, 100 MHz beat at 80% of full scale | 0.0153 | 0.0472 | 0.0569 | dB | none | model bench, model run, model, fitted to block runs on the extracted core |
 | Unit device fT, nfet_01v8 at l = 0.75 µm and 5.16 µA/µm | | 1.98 | | GHz | none; band 3.1 to 4.8 GHz | sizing tables, tt, 27 C |
-| Core area, lsq_core as drawn (89.6 x 53.5 µm) | | 4793 | | µm² | none | layout GDS |
+| Core area, lsq_core as drawn (95.9 x 66.1 µm) | | 6336 | | µm² | none | layout GDS |
 
 The model's rows come from the model bench at each corner. The model's law a + l·u + b·u² + c·u⁴ takes its offset and linear terms from a DC gate split, and b and c from the fs bench's 3.5 GHz staircase read at the core's gates. Its conversion is compared with a whole-circuit tone at 3.5 GHz, and its full scale with that staircase's own (the design review, LR-10 and AR-5); since the fit reads the same circuit at 3.5 GHz, those two are fit-quality figures. The figures that no fit reads are the shape of its conversion, from whole-circuit tones at 3.1 and 4.8 GHz at the 3.5 GHz tone's pin level and at its source level, and the 100 MHz beat of the twotone bench's run at the transistors' own tone amplitudes (the design review, RV-1 and OR-3). The shape is the model's conversion against its own at 3.5 GHz less the transistors' likewise, the worst of the four in magnitude; the beat is the model's over the transistors'.
 
-The unit device's fT of 1.98 GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run (105.6 µA in MA's two units, 6.14 µA/µm) the tables give 2.16 GHz.
+The unit device's fT of 1.98 GHz at the core's sizing density lies below the band. ngspice's devices are quasi-static, so fs and flat were also run with M1 to M4 split into series channel segments (the Segmented channel record). At the bias of the tt run (105.0 µA in MA's two units, 6.11 µA/µm) the tables give 2.15 GHz.
 
 ## Figures per corner
 
-The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. K runs from 1.39 V/V² at ff_hot to 2.98 V/V² at ss_cold, a ratio of 2.14, and the full-scale output from 82.8 mV at ff_hot to 148 mV at ff_cold, a ratio of 1.79; a detection threshold set in volts at the output moves by as much over the corners. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (the Offset contributors and Full-scale contributors records) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
+The output stage's full-scale output and K are not bounded by the specification, but the offset is a share of the first, so both are given at each corner. K runs from 1.35 V/V² at ff_hot to 2.90 V/V² at ss_cold, a ratio of 2.15, and the full-scale output from 80.1 mV at ff_hot to 144 mV at ff_cold, a ratio of 1.80; a detection threshold set in volts at the output moves by as much over the corners. Offset is the output DC at zero input over the same sample's own full-scale output, from one staircase run. Offset mean and σ come from signoff's mean ± 3σ values of the offset row. The full-scale σ is the sample standard deviation of the samples' full scale from the same runs. The contributor root sums (the Offset contributors and Full-scale contributors records) were run on the schematic at tt and ss_hot only, and a 30-sample σ has a standard error of about 13%.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain K (V/V²) | 1.931 | 2.979 | 1.714 | 1.394 | 2.460 | fs bench, corners run, extracted core |
-| Full scale (mV) | 255.7 | 234.6 | 233.4 | 256.9 | 258.7 | fs bench, corners run, extracted core |
-| Full-scale output, 0.9·K·FS² (mV) | 113.6 | 147.6 | 84.1 | 82.8 | 148.1 | fs bench, corners run, extracted core |
-| Supply current (mA) | 3.214 | 3.819 | 2.510 | 2.892 | 4.421 | idd bench, corners run, extracted core |
-| Offset mean (%) | -0.52 | -0.32 | -0.78 | -0.55 | -0.32 | offset bench, samples run, extracted core |
-| Offset σ (%) | 1.96 | 1.97 | 2.45 | 2.19 | 1.72 | offset bench, samples run, extracted core |
-| Offset mean - 3σ, mean + 3σ (%) | -6.41, 5.37 | -6.24, 5.60 | -8.14, 6.59 | -7.11, 6.01 | -5.49, 4.85 | offset bench, samples run, extracted core |
+| Conversion gain K (V/V²) | 1.870 | 2.900 | 1.654 | 1.346 | 2.400 | fs bench, corners run, extracted core |
+| Full scale (mV) | 255.8 | 234.8 | 233.7 | 257.1 | 258.5 | fs bench, corners run, extracted core |
+| Full-scale output, 0.9·K·FS² (mV) | 110.1 | 143.9 | 81.3 | 80.1 | 144.3 | fs bench, corners run, extracted core |
+| Supply current (mA) | 3.198 | 3.801 | 2.496 | 2.876 | 4.399 | idd bench, corners run, extracted core |
+| Offset mean (%) | -0.19 | 0.06 | -0.37 | -0.23 | -0.01 | offset bench, samples run, extracted core |
+| Offset σ (%) | 1.72 | 1.71 | 2.19 | 1.97 | 1.49 | offset bench, samples run, extracted core |
+| Offset mean - 3σ, mean + 3σ (%) | -5.36, 4.98 | -5.07, 5.18 | -6.95, 6.20 | -6.14, 5.68 | -4.46, 4.45 | offset bench, samples run, extracted core |
 | Offset contributors' root sum | 1.63 % | no run | 2.01 % | no run | no run | make contributors, schematic |
-| Full-scale σ of the samples (mV) | 7.47 | 5.66 | 6.74 | 7.75 | 7.39 | offset bench, samples run, extracted core |
+| Full-scale σ of the samples (mV) | 8.81 | 6.67 | 7.82 | 9.24 | 8.75 | offset bench, samples run, extracted core |
 | Full-scale contributors' root sum | 7.66 mV | no run | 7.23 mV | no run | no run | make contributors, schematic |
 | Samples | 30 | 30 | 30 | 30 | 30 | offset bench, samples run, extracted core |
 
@@ -128,21 +128,21 @@ We state the outputs as they meet the next stage (the design review, LR-8). Ever
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output common mode, zero input (mV) | 741 | 460 | 629 | 991 | 832 |
-| Output common mode, half of full scale (mV) | 726 | 439 | 618 | 980 | 811 |
-| Output resistance, outp (Ω) | 587 | 553 | 743 | 611 | 447 |
-| Output resistance, outn (Ω) | 587 | 553 | 743 | 611 | 447 |
-| Largest load per output for a 500 MHz envelope (fF) | 383 | 366 | 221 | 400 | 603 |
-| Envelope path's -3 dB frequency at 100 fF, small-signal (MHz) | 792 | 733 | 620 | 857 | 1035 |
-| Envelope bench's -3 dB bandwidth at 100 fF (MHz) | 812 | 735 | 631 | 878 | 1052 |
-| Supply rejection, 1 MHz, zero input (dB) | 55.4 | 51.4 | 63.8 | 54.6 | 55.0 |
-| Supply rejection, 100 MHz, zero input (dB) | 15.1 | 11.8 | 16.1 | 17.5 | 21.5 |
-| Gate split for half of full scale (mV) | 73.7 | 70.3 | 65.5 | 72.1 | 77.9 |
-| Supply rejection, 1 MHz, half of full scale (dB) | 41.1 | 40.0 | 48.0 | 43.5 | 36.5 |
-| Supply rejection, 100 MHz, half of full scale (dB) | 15.2 | 12.1 | 16.2 | 17.6 | 21.9 |
+| Output common mode, zero input (mV) | 742 | 461 | 630 | 992 | 833 |
+| Output common mode, half of full scale (mV) | 728 | 441 | 620 | 982 | 813 |
+| Output resistance, outp (Ω) | 588 | 554 | 745 | 612 | 448 |
+| Output resistance, outn (Ω) | 588 | 554 | 745 | 612 | 448 |
+| Largest load per output for a 500 MHz envelope (fF) | 383 | 367 | 222 | 398 | 602 |
+| Envelope path's -3 dB frequency at 100 fF, small-signal (MHz) | 791 | 734 | 620 | 853 | 1030 |
+| Envelope bench's -3 dB bandwidth at 100 fF (MHz) | 814 | 739 | 634 | 879 | 1050 |
+| Supply rejection, 1 MHz, zero input (dB) | 55.5 | 52.1 | 65.3 | 54.5 | 54.9 |
+| Supply rejection, 100 MHz, zero input (dB) | 14.7 | 11.5 | 15.9 | 17.2 | 21.1 |
+| Gate split for half of full scale (mV) | 72.7 | 69.3 | 64.4 | 70.9 | 76.8 |
+| Supply rejection, 1 MHz, half of full scale (dB) | 41.6 | 40.4 | 48.4 | 43.9 | 36.9 |
+| Supply rejection, 100 MHz, half of full scale (dB) | 14.9 | 11.8 | 16.0 | 17.3 | 21.5 |
 | vref current (µA) | 2.63 | 2.43 | 2.26 | 2.93 | 3.14 |
 
-A vdd ripple of 10 mV at 100 MHz gives at most 1.86% of the full-scale output at zero input (ss_hot) and 1.84% at half of full scale (ss_hot).
+A vdd ripple of 10 mV at 100 MHz gives at most 1.96% of the full-scale output at zero input (ss_hot) and 1.94% at half of full scale (ss_hot).
 
 ## Plots
 
@@ -170,7 +170,7 @@ Offset of the 30 transistor samples at each corner (offset bench, samples run, e
 
 ![Offset histogram](datasheet_offset.png)
 
-The drawn core, 89.6 by 53.5 µm (layout GDS, `make layout_plot`):
+The drawn core, 95.9 by 66.1 µm (layout GDS, `make layout_plot`):
 
 ![lsq_core](lsq_core.png)
 

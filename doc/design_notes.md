@@ -148,8 +148,8 @@ Each entry is a design failure met while building leesquare, with its cause and 
   |---|---|---|---|---|---|
   | source1, squarer | 21 IB, 1.575 mA | 0.238 ohm/um, one link at -0.88 um | 0.79 mA × 0.238 × 24.8/2 = 2.3 mV (2.5) | 0.0277 ohm/um, links at ±11.44 um | 0.358 mA × 0.0277 × 12.5/2 = 62 uV, + 0.358 mA × (0.042 - 0.028) × 1.4 = 7 uV at the cut (81 uV) |
   | source2, squarer | 21 IB, 1.575 mA | 0.238 ohm/um, one link at 1.76 um | 2.3 mV (2.7) | 0.0277 ohm/um, links at ±13.52 um | 0.358 mA × 0.0277 × 12.5/2 = 62 uV (74 uV) |
-  | source3, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at -15.84 um | 0.11 mA × 0.25 × 33 = 0.9 mV (0.93) | 0.25 ohm/um, links at ±16.86 um, midway between the two strips a side | 75 uA × 0.25 × 2.81 = 53 uV |
-  | source4, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at 15.84 um | 0.11 mA × 0.25 × 24 = 0.7 mV (0.89) | 0.25 ohm/um, links at ±5.62 um | 53 uV |
+  | source3, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at -15.84 um | 0.11 mA × 0.25 × 33 = 0.9 mV (0.93) | 0.25 ohm/um, links at ±22.48 um, midway between the two strips a side (the replica row with its vdd dummies) | 56 uA × 0.25 × 2.81 = 39 uV |
+  | source4, replica | 3 IB, 0.225 mA | 0.25 ohm/um, one link at 15.84 um | 0.11 mA × 0.25 × 24 = 0.7 mV (0.89) | 0.25 ohm/um, links at ±8.43 um, midway between strips at ±2.81 and ±14.05 um | 56 uA × 0.25 × 5.62 = 79 uV |
   | vss, tails | 48 IB, 3.6 mA | 0.104 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.104 × 41.4/2 = 3.9 mV (3.4) | 0.00215 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.00215 × 41.4/2 = 80 uV (70 uV; 92 uV if fed from the ends alone) |
 
   The tail, vdd, sum and replica_drain buses keep one link and their current sizing: their drop moves only drains (the tails' drains under the cascodes, the shifters' and units' drains), not a finger's Vgs. The vss buses of the other rows carry only the dummies' leakage. The bench's single vss port sits at the tails row's centre, so in the RC run vss is fed there as well as through the ring at both row ends; the hand drop is the same for either feed. What the RC run still adds over C only (about -0.06%) lies inside the fingers: half of each source strip is li1 and each strip has one via1, which no bus change reaches.

@@ -4,7 +4,7 @@ Offset at zero input over each sample's own full-scale output, from the offset b
 
 | Corner | Samples | Mean (%) | σ (%) | σ, 95% interval (%) | Mean - 3σ (%) | Mean + 3σ (%) | Limit (%) | Status | Lowest sample (%) | Highest sample (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 200 | -0.91 | 2.35 | 2.14 to 2.61 | -7.96 | +6.14 | ±10 | met | -9.86 (sample 70111) | +4.76 (sample 70187) |
-| ff_hot | 200 | -0.68 | 2.11 | 1.92 to 2.34 | -7.01 | +5.65 | ±10 | met | -8.57 (sample 70111) | +4.33 (sample 70187) |
+| ss_hot | 200 | -0.73 | 2.34 | 2.13 to 2.59 | -7.75 | +6.29 | ±10 | met | -7.99 (sample 70118) | +5.92 (sample 70004) |
+| ff_hot | 200 | -0.53 | 2.10 | 1.91 to 2.33 | -6.83 | +5.77 | ±10 | met | -7.19 (sample 70118) | +5.58 (sample 70004) |
 
 A sample is named by its ngspice seed: sample N ran in the run's folder spec/offset/C_sample_N with `.option seed=N`.
