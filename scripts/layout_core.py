@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layout_primitives import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, POLY, PSDM, SD, STACK, TAP,  # noqa: E402
+from layout_primitives import (LI, LICON, MCON, MET1, MET2, MET3, NPC, POLY, PSDM, SD, STACK, TAP,  # noqa: E402
                                box, column, cut, finger_row, label, resistor_strip, snap)
 
 # DEVICE TABLE
@@ -136,6 +136,11 @@ def islands(row):
     if len(widths) != 1:
         sys.exit(f"layout_core: the {row['name']} row mixes finger widths {sorted(widths)}")
     return result
+
+
+def net_current(net, devices):
+    """Bound in mA on the current that the devices bring to the net, as drain or as source."""
+    return UNIT_CURRENT * max(sum(DEVICES[name][6] for name in devices if DEVICES[name][k] == net) for k in (0, 2))
 
 
 def strip_y(level, height):
@@ -271,8 +276,7 @@ def build():
     drawn = []
     for net, lower, upper, xs in LINKS:
         y_low, y_high = rows[lower]["bus_y"][net], rows[upper]["bus_y"][net]
-        current = UNIT_CURRENT * max(sum(DEVICES[name][6] for name in DEVICES if DEVICES[name][k] == net)
-                                     for k in (0, 2))
+        current = net_current(net, DEVICES)
         count = math.ceil(current / len(xs) / VIA2_LIMIT)
         offsets = [0.4 * (k - (count - 1) / 2) for k in range(count)]
         reach = offsets[-1] + 0.2
@@ -302,8 +306,7 @@ def build():
         for net, (a, b) in row["bus_x"].items():
             y = row["bus_y"][net]
             # the whole current of the row's devices on the net may come from one end
-            current = UNIT_CURRENT * max(sum(DEVICES[name][6] for name in present if DEVICES[name][k] == net)
-                                         for k in (0, 2))
+            current = net_current(net, present)
             height = max(BUS, snap(current / METAL_LIMIT), row.get("straps", {}).get(net, (0,))[0])
             box(cell, MET2, a, y - height / 2, b, y + height / 2)
             row.setdefault("heights", {})[net] = height
