@@ -182,7 +182,7 @@ Review of the drawn core, the model and the datasheet
    * - LR-1
      - The core is mirror-symmetric but not in common centroid: the shifters' and replica pairs' finger centroids sit apart, the cascodes are not interleaved, and the squarer row has diffusion breaks without dummies. A bow in threshold across the row gives about +1.1% of offset in the squarer row and -0.6% in the tail row.
      - misses the layout the specification asks for; loses offset margin
-     - The core is redrawn from four literal rows (tails, replica, cascodes, squarer), one letter a finger with dummies written in. Each set is mirrored about its row's centre, the cascodes' odd counts turned about it with partners swapped; each unit sits with its own shifter and the main tails with the replica tails, with sensitivity-weighted second moments of -0.064, -0.023, +0.013 and -0.019% for a 1 mV bow at the row's ends; diffusion is continuous along each row and every run ends in a dummy.
+     - The core is redrawn from four literal rows (tails, replica, cascodes, squarer), one letter a finger with dummies written in. Each set is mirrored about its row's centre, the cascodes' odd counts turned about it with partners swapped; each unit sits with its own shifter and the main tails with the replica tails, with sensitivity-weighted second moments of -0.065, -0.024, +0.013 and -0.022% for a 1 mV bow at the row's ends; diffusion is continuous along each row and every run ends in a dummy.
      - tests/test_placement.py in CI: the gates read back from the drawn GDS, shared centroids, weighted moments, dummies and orientation, with hand-made rows as known answers.
    * - LR-2
      - With wire resistance extracted the core's standing current reads 0.96 to 1.39% of 2IB against the 1% row, because the source buses are sized for current alone and fed from one end.

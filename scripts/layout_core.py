@@ -46,12 +46,12 @@ LETTERS = {"a": "m1", "b": "m2", "c": "m3", "d": "m4", "e": "m5", "f": "m6", "g"
            "k": "cascode1", "m": "cascode2", "n": "cascode3", "p": "cascode4", "x": "dummy"}
 # Each unit sits with its own shifter, M1 and M2 near the shifters' rms distance from the centre, and
 # M3 with M4 in alternating pairs; the halves mirror each other. Offset for a 1 mV bow at the row's
-# ends: -0.064% (s of the offset contributor table at ss_hot; tests/test_placement.py).
+# ends: -0.065% (s of the offset contributor table at ss_hot; tests/test_placement.py).
 SQUARER = "xcDdCcDdCaBdCcDdCcDdCcDxXdCcDdCcDdCcDbAcDdCcDdCX"
 # The units' shared drain puts M5 and M6 side by side; two dummy pairs on vdd push them out to the
-# shifters' rms distance: -0.023% for a 1 mV bow, against -0.097% without them.
+# shifters' rms distance: -0.024% for a 1 mV bow, against -0.097% without them.
 REPLICA = "xgGeFhxxHxXhXXHfEgGX"
-# The replica's tail3 pair shares the centre, tail4 sits near the row's ends; -0.019% for a 1 mV bow.
+# The replica's tail3 pair shares the centre, tail4 sits near the row's ends; -0.022% for a 1 mV bow.
 TAILS = "xTuxxWuUtTtTuUuUtTvVtTuUuUtTtTuUwXXUtX"
 # 21 and 3 fingers a side cannot mirror, so the right half is the left half turned about the centre
 # with each device swapped for its partner, in runs spaced so that partners' centroids meet within

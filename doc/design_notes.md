@@ -153,7 +153,7 @@ Each entry is a design failure met while building leesquare, with its cause and 
   | vss, tails | 48 IB, 3.6 mA | 0.104 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.104 × 41.4/2 = 3.9 mV (3.4) | 0.00215 ohm/um, port at the centre, ring at both ends | 1.8 mA × 0.00215 × 41.4/2 = 80 uV (70 uV; 92 uV if fed from the ends alone) |
 
   The tail, vdd, sum and replica_drain buses keep one link and their current sizing: their drop moves only drains (the tails' drains under the cascodes, the shifters' and units' drains), not a finger's Vgs. The vss buses of the other rows carry only the dummies' leakage. The bench's single vss port sits at the tails row's centre, so in the RC run vss is fed there as well as through the ring at both row ends; the hand drop is the same for either feed. What the RC run still adds over C only (about -0.06%) lies inside the fingers: half of each source strip is li1 and each strip has one via1, which no bus change reaches.
-- **What the common-centroid redraw changed.** Offset σ on 200 samples (`make offset-yield`, seed 7): 2.34% at ss_hot (2.13 to 2.59%) and 2.10% at ff_hot, against 2.35% and 2.11% before; the locked draw now reads 1.49 to 2.19% (`make datasheet`), but its devices are not the same draw. Standing current with C: -0.147 to -0.021% of 2I_u, as before; with RC: -0.222 to -0.076% (`make core-rc`), against 0.83 to 1.16% for the core as it landed (scratch runs of the design review) and 0.62 to 0.93% for the redraw before its IR-drop buses. Area 95.9 by 66.1 um (6336 um²) against 89.6 by 53.5 um (4793 um²): four rows instead of three, 48 dummies, two dummy pairs in the replica row, and the drop resistor beside the wider replica row. Extracted wire capacitance (signoff's C extraction, the core bench at tt on each layout): gp 44.8 to 39.8 fF, gn 46.6 to 38.1 fF, sum 6.1 to 10.1 fF, ref 1.1 to 1.2 fF, source1 51.5 to 69.4 fF with 10.2 fF to source2 (4.7 before); the core bench's main source node 840 to 882 fF at tt.
+- **What the common-centroid redraw changed.** Offset σ on 200 samples (`make offset-yield`, seed 7): 2.34% at ss_hot (2.13 to 2.59%) and 2.10% at ff_hot, against 2.35% and 2.11% before; the locked draw now reads 1.49 to 2.19% (`make datasheet`), but its devices are not the same draw. The contributor steps (`make contributors`, schematic) give a root sum of 2.06% at ss_hot (2.01% before), M1 and M2 still 1.59% of it; the dummies add groups of their own, each under 1% of the total. Standing current with C: -0.147 to -0.021% of 2I_u, as before; with RC: -0.222 to -0.076% (`make core-rc`), against 0.83 to 1.16% for the core as it landed (scratch runs of the design review) and 0.62 to 0.93% for the redraw before its IR-drop buses. Area 95.9 by 66.1 um (6336 um²) against 89.6 by 53.5 um (4793 um²): four rows instead of three, 48 dummies, two dummy pairs in the replica row, and the drop resistor beside the wider replica row. Extracted wire capacitance (signoff's C extraction, the core bench at tt on each layout): gp 44.8 to 39.8 fF, gn 46.6 to 38.1 fF, sum 6.1 to 10.1 fF, ref 1.1 to 1.2 fF, source1 51.5 to 69.4 fF with 10.2 fF to source2 (4.7 before); the core bench's main source node 840 to 882 fF at tt.
 - **The redraw cost conversion and pushed full scale over fs_typical.** The source straps and dummies lower K at 3.5 GHz by about 3% (1.931 to 1.870 V/V² at tt), and the first full run of the redrawn core read 256.29 mV at tt against fs_typical's 256.25 mV (`signoff sim signoff/leesquare.toml fs ... --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`, redraw before its buses). beta went from 0.0509 to 0.0508: 255.8 mV at tt and 233.7 mV at ss_hot (`make datasheet`). The costs stay: swing at tt 105.6 mV against 109.0 (swing_margin 105), flatness from the source 2.93 dB at ss_cold against 2.85 (limit 3). Keeping the vss bus between the source1 and source2 buses in the squarer row, and the replica's buses and vss between them in the cascode row, took source1 to source2 from 17.8 to 10.2 fF and K back by 0.6%.
 
 ## Behavioural model

@@ -6,25 +6,26 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (mV per step) | Contribution (mV) |
 |---|---|---|---|
-| MA | 1.1 mV | -5/mV | 5.48 |
-| MB | 0.54 mV | +5.06/mV | 2.74 |
-| regulator pair | 0.239 mV, 0.239 mV | -6.14/mV, +6.23/mV | 2.09 |
-| regulator loads | 0.331 mV, 0.331 mV | -4.06/mV, +4.14/mV | 1.92 |
-| PMOS mirror | 0.327 mV, 0.327 mV | -4.45/mV, +2.94/mV | 1.75 |
-| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.755/mV, -0.81/mV | 1.02 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.742/mV, -2.32/mV, +1.52/mV | 0.939 |
-| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.26 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.52/mV, +0.005/mV, +1.39/mV, +0.041/mV, +0/%, -0.003/mV, +0/mV, +0.001/mV, +0.001/mV, +0/%, +0/%, +0.002/%, +0/% | 0.908 |
-| PTAT pair | 0.373 mV, 0.131 mV | +1.44/mV, -1.44/mV | 0.568 |
-| vr divider | 0.0828 %, 0.181 %, 0.181 %, 0.181 %, 0.181 % | -3.48/%, +1.22/%, +1.22/%, +1.22/%, +1.22/% | 0.525 |
-| OTA pair | 5.45 mV, 5.45 mV | -0.046/mV, +0.04/mV | 0.332 |
-| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.777/mV, +0.83/mV | 0.328 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.041/mV, +0.044/mV | 0.182 |
-| PTAT resistor | 0.142 %, 0.142 % | -0.726/%, -0.726/% | 0.146 |
-| main tails | 0.131 mV, 0.131 mV | -0.657/mV, -0.704/mV | 0.126 |
-| 39 further groups, each under 1% of the total | | | 0.0711 |
+| MA | 1.1 mV | -5.49/mV | 6.02 |
+| MB | 0.54 mV | +5.3/mV | 2.86 |
+| regulator pair | 0.239 mV, 0.239 mV | -6.69/mV, +6.59/mV | 2.25 |
+| regulator loads | 0.331 mV, 0.331 mV | -4.5/mV, +4.29/mV | 2.06 |
+| PMOS mirror | 0.327 mV, 0.327 mV | -4.89/mV, +3.08/mV | 1.89 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -1.02/mV, -1.09/mV | 1.38 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.781/mV, -2.68/mV, +1.6/mV | 1.05 |
+| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.26 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.56/mV, +0.005/mV, +1.42/mV, +0.039/mV, +0/%, -0.003/mV, +0/mV, +0/mV, +0/mV, +0/%, +0/%, +0.001/%, +0/% | 0.927 |
+| PTAT pair | 0.373 mV, 0.131 mV | +1.52/mV, -1.85/mV | 0.615 |
+| vr divider | 0.0828 %, 0.181 %, 0.181 %, 0.181 %, 0.181 % | -3.91/%, +1.25/%, +1.25/%, +1.25/%, +1.25/% | 0.557 |
+| OTA pair | 5.45 mV, 5.45 mV | -0.046/mV, +0.045/mV | 0.35 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.765/mV, +0.821/mV | 0.324 |
+| PTAT resistor | 0.142 %, 0.142 % | -1.08/%, -1.08/% | 0.217 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.041/mV, +0.042/mV | 0.177 |
+| main tails | 0.131 mV, 0.131 mV | -0.689/mV, -1.02/mV | 0.161 |
+| cascode reference | 1.46 mV, 4.75 mV | +0.043/mV, +0.021/mV | 0.118 |
+| 54 further groups, each under 1% of the total | | | 0.0708 |
 
-Root sum of squares: 7.23 mV.
-Sigma of the 30 mismatch samples: 7.38 mV (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 7.89 mV.
+Sigma of the 30 mismatch samples: 8.62 mV (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
@@ -35,17 +36,17 @@ Sigma of the 30 mismatch samples: 7.38 mV (a sample sigma of 30 has a standard e
 | regulator pair | 0.239 mV, 0.239 mV | -6.56/mV, +6.76/mV | 2.25 |
 | PMOS mirror | 0.327 mV, 0.327 mV | -4.74/mV, +3.01/mV | 1.84 |
 | regulator loads | 0.331 mV, 0.331 mV | -3.74/mV, +3.82/mV | 1.77 |
-| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.932/mV, -0.968/mV | 1.24 |
-| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.27 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.84/mV, +0.005/mV, +1.65/mV, +0.047/mV, +0/%, -0.004/mV, -0.002/mV, +0.001/mV, +0.001/mV, +0/%, +0/%, +0.001/%, +0/% | 1.09 |
-| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.78/mV, -2.32/mV, +1.59/mV | 0.954 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.919/mV, -0.955/mV | 1.23 |
+| tail line driver | 0.378 mV, 1.99 mV, 0.496 mV, 3.46 mV, 2.27 %, 6.04 mV, 3.36 mV, 6.72 mV, 1.75 mV, 0.202 %, 0.0294 %, 0.343 %, 0.00671 % | +1.84/mV, +0.005/mV, +1.64/mV, +0.047/mV, +0/%, -0.004/mV, -0.002/mV, +0.001/mV, +0.001/mV, +0/%, +0/%, +0.001/%, +0/% | 1.08 |
+| PTAT mirror | 0.327 mV, 0.327 mV, 0.327 mV | +0.779/mV, -2.31/mV, +1.58/mV | 0.952 |
 | PTAT pair | 0.373 mV, 0.131 mV | +1.58/mV, -1.58/mV | 0.624 |
 | vr divider | 0.0828 %, 0.181 %, 0.181 %, 0.181 %, 0.181 % | -3.68/%, +1.27/%, +1.27/%, +1.27/%, +1.27/% | 0.55 |
-| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.969/mV, +1/mV | 0.402 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.963/mV, +0.998/mV | 0.4 |
 | OTA pair | 5.45 mV, 5.45 mV | -0.041/mV, +0.041/mV | 0.316 |
-| OTA loads | 3.02 mV, 3.02 mV | -0.036/mV, +0.038/mV | 0.158 |
-| main tails | 0.131 mV, 0.131 mV | -0.802/mV, -0.832/mV | 0.152 |
-| PTAT resistor | 0.142 %, 0.142 % | -0.674/%, -0.674/% | 0.135 |
-| 39 further groups, each under 1% of the total | | | 0.095 |
+| OTA loads | 3.02 mV, 3.02 mV | -0.036/mV, +0.037/mV | 0.156 |
+| main tails | 0.131 mV, 0.131 mV | -0.799/mV, -0.83/mV | 0.151 |
+| PTAT resistor | 0.142 %, 0.142 % | -0.673/%, -0.673/% | 0.135 |
+| 55 further groups, each under 1% of the total | | | 0.0907 |
 
 Root sum of squares: 7.66 mV.
-Sigma of the 30 mismatch samples: 7.87 mV (a sample sigma of 30 has a standard error of about 13%).
+Sigma of the 30 mismatch samples: 8.86 mV (a sample sigma of 30 has a standard error of about 13%).

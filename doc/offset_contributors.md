@@ -6,38 +6,38 @@ We step each device's threshold by 1 mV (delvto), or each resistor and capacitor
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 0.926 mV, 0.926 mV | -1.19/mV, -1.19/mV | 1.56 |
-| followers | 0.564 mV, 0.564 mV | +0.982/mV, -0.982/mV | 0.783 |
-| replica tails | 0.349 mV, 0.349 mV | +1/mV, +1/mV | 0.495 |
-| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +1.18/mV, +1.18/mV | 0.482 |
-| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.678/mV, +0.678/mV | 0.456 |
-| RL | 0.138 %, 0.0949 % | +2.32/%, -2.36/% | 0.392 |
-| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.679/mV, -0.679/mV | 0.32 |
-| main tails | 0.131 mV, 0.131 mV | -1.01/mV, -1.01/mV | 0.188 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.477/mV, +0.477/mV | 0.181 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0293/mV, +0.0293/mV | 0.0991 |
-| main cascodes | 0.885 mV, 0.885 mV | -0.029/mV, -0.029/mV | 0.0363 |
-| 43 further groups, each under 1% of the total | | | 0.0233 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -1.22/mV, -1.22/mV | 1.59 |
+| followers | 0.564 mV, 0.564 mV | +1/mV, -1/mV | 0.801 |
+| replica tails | 0.349 mV, 0.349 mV | +1.02/mV, +1.02/mV | 0.505 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +1.21/mV, +1.21/mV | 0.491 |
+| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.692/mV, +0.692/mV | 0.465 |
+| RL | 0.138 %, 0.0949 % | +2.36/%, -2.4/% | 0.399 |
+| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.693/mV, -0.693/mV | 0.327 |
+| main tails | 0.131 mV, 0.131 mV | -1.03/mV, -1.04/mV | 0.192 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.489/mV, +0.489/mV | 0.186 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0301/mV, +0.0301/mV | 0.102 |
+| main cascodes | 0.885 mV, 0.885 mV | -0.0298/mV, -0.0298/mV | 0.0373 |
+| 59 further groups, each under 1% of the total | | | 0.0268 |
 
-Root sum of squares: 2.01 %.
-Sigma of the 30 mismatch samples: 1.54 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 2.06 %.
+Sigma of the 30 mismatch samples: 1.49 % (a sample sigma of 30 has a standard error of about 13%).
 
 ## tt
 
 | Group | sigma of each device | Sensitivity of each (% per step) | Contribution (%) |
 |---|---|---|---|
-| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.977/mV, -0.977/mV | 1.28 |
-| followers | 0.564 mV, 0.564 mV | +0.733/mV, -0.733/mV | 0.585 |
-| replica tails | 0.349 mV, 0.349 mV | +0.813/mV, +0.813/mV | 0.401 |
-| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.97/mV, +0.97/mV | 0.395 |
-| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.552/mV, +0.552/mV | 0.371 |
-| RL | 0.139 %, 0.0951 % | +1.88/%, -1.91/% | 0.318 |
-| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.552/mV, -0.552/mV | 0.261 |
-| main tails | 0.131 mV, 0.131 mV | -0.819/mV, -0.82/mV | 0.152 |
-| follower sinks | 0.269 mV, 0.269 mV | -0.325/mV, +0.325/mV | 0.124 |
-| replica cascodes | 2.39 mV, 2.39 mV | +0.0223/mV, +0.0223/mV | 0.0752 |
-| main cascodes | 0.885 mV, 0.885 mV | -0.022/mV, -0.022/mV | 0.0275 |
-| 43 further groups, each under 1% of the total | | | 0.00987 |
+| M1, M2 (main units) | 0.926 mV, 0.926 mV | -0.989/mV, -0.989/mV | 1.3 |
+| followers | 0.564 mV, 0.564 mV | +0.745/mV, -0.745/mV | 0.594 |
+| replica tails | 0.349 mV, 0.349 mV | +0.824/mV, +0.824/mV | 0.406 |
+| M3, M4 (main shifters) | 0.288 mV, 0.288 mV | +0.982/mV, +0.982/mV | 0.401 |
+| M5, M6 (replica units) | 0.476 mV, 0.476 mV | +0.559/mV, +0.559/mV | 0.376 |
+| RL | 0.139 %, 0.0951 % | +1.9/%, -1.93/% | 0.321 |
+| M7, M8 (replica shifters) | 0.334 mV, 0.334 mV | -0.559/mV, -0.559/mV | 0.264 |
+| main tails | 0.131 mV, 0.131 mV | -0.83/mV, -0.83/mV | 0.154 |
+| follower sinks | 0.269 mV, 0.269 mV | -0.331/mV, +0.331/mV | 0.126 |
+| replica cascodes | 2.39 mV, 2.39 mV | +0.0226/mV, +0.0226/mV | 0.0765 |
+| main cascodes | 0.885 mV, 0.885 mV | -0.0223/mV, -0.0223/mV | 0.0279 |
+| 59 further groups, each under 1% of the total | | | 0.0097 |
 
-Root sum of squares: 1.63 %.
-Sigma of the 30 mismatch samples: 1.25 % (a sample sigma of 30 has a standard error of about 13%).
+Root sum of squares: 1.65 %.
+Sigma of the 30 mismatch samples: 1.2 % (a sample sigma of 30 has a standard error of about 13%).
