@@ -74,7 +74,7 @@ xtap_filter tap vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 * 100 MHz, so MB keeps its full gm inside the bias loop's band; a slower shunt let MA win there
 xfollower follower_drain follower_gate vr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ weak inversion, gm/ID 23 at 0.25 uA/um (tables), so its gate sits low enough for the regulator
 xfollower_load follower_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 10 uA at 0.62 uA/um (tables), also the shunt's least current
-xfollower_compensation follower_drain vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, follower loop crossover near 50 MHz
+xfollower_compensation follower_drain vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, follower loop crossover near 80 MHz
 xshunt_gate follower_drain shunt_gate vss sky130_fd_pr__res_high_po w=2.85 l=0.5   $ 200 ohm, the loop bench breaks the follower loop here
 xshunt vr shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.25 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86   $ LVT in weak inversion, gm/ID 22 at 0.58 uA/um (op at tt): Vdsat 44 to 65 mV under vr, which sits at 79 to 92 mV, and over 1 mA when driven
 

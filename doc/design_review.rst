@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), the third those of a review of the first circuit and the amended plan (CR), the fourth those of a review of the drawn core, the model and the datasheet (LR), the fifth those of a reading of the plan amended after it (AR), the sixth those of a review of the margins landing (RV), and the seventh those of a reading of the plan amended after that (OR). A case is closed only by the test or run named in its row; a case whose part is not built yet stays open, and its part stands in signoff/pending. Runs are named as in the README.
+The plan was broken by reviewers who saw only the requirements and the plan. Each fault below came with a failing case. The first table holds the faults of the first round (DR), the second those of a second reading of the plan (SR), the third those of a review of the first circuit and the amended plan (CR), the fourth those of a review of the drawn core, the model and the datasheet (LR), the fifth those of a reading of the plan amended after it (AR), the sixth those of a review of the margins landing (RV), the seventh those of a reading of the plan amended after that (OR), and the eighth one of the loop bench (LB). A case is closed only by the test or run named in its row; a case whose part is not built yet stays open, and its part stands in signoff/pending. Runs are named as in the README.
 
 First round
 -----------
@@ -203,7 +203,7 @@ Review of the drawn core, the model and the datasheet
      - The fast-cold corner was never run, although it draws the most current (4.41 mA) and holds the least vr-loop margin (62.8 deg).
      - misstates the datasheet; hides the least vr-loop margin
      - ff_cold (ff, 1.98 V, -40 C, res and cap low) is a fifth corner of every row, of the offset and full-scale samples and of the drawn core's configuration. The regulator's compensation went from 7 to 9.5 pF.
-     - Every row at five corners in CI; vr_loop_margin row (65 deg at every corner, least 68.2 deg at ff_cold); supply current at every corner in the datasheet (most 4.30 mA at ff_cold).
+     - Every row at five corners in CI; vr_loop_margin row with vg held by the loop bench (65 deg at every corner, least 68.2 deg at ff_cold); supply current at every corner in the datasheet (most 4.30 mA at ff_cold).
    * - LR-6
      - The startup bench held vref up before the supply, which hides the order of a reference on the same supply.
      - hides a start-up order
@@ -338,3 +338,21 @@ Reading of the amended plan
      - reopens a drawn core
      - Recorded for the sleep mode's route, which needs no device in lsq_core: the core bench prints each source node's capacitance, and the replica's per current is 4.6 to 4.9 times the main path's (about 0.57 pF on 3 IB against 0.84 pF on 21 IB).
      - core bench figures main_source_ff, replica_source_ff and replica_over_main; the wake bench with the sleep mode (open, in signoff/pending).
+
+Review of the loop bench
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - LB-1
+     - The loop bench holds vg by 1 F, which grounds MB's gate and halves the follower loop's gain; with vg free that loop reads 30.5 to 37.7 deg.
+     - misses vr_loop_pm and vr_loop_margin
+     - none yet
+     - open, in signoff/pending

@@ -524,7 +524,8 @@ def characteristics(data):
     add("Bias settling, 2 µs after a 10 µs supply ramp", data["settle_pct"], "%", limit_text(rows["bias_settle"]),
         bench("startup"))
     add("Bias loop phase margin", data["pm_deg"], "deg", limit_text(rows["bias_loop_pm"]), bench("loop"))
-    add("vr loops' phase margin, worse of two", data["pm_vr_deg"], "deg", limit_text(rows["vr_loop_pm"]), bench("loop"))
+    add("vr loops' phase margin, worse of two, with vg held by the loop bench", data["pm_vr_deg"], "deg",
+        limit_text(rows["vr_loop_pm"]) + "; with vg free the vr follower loop is stable but fails it", bench("loop"))
 
     model = data["model"]
     for key, name, row, unit in (

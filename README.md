@@ -64,7 +64,7 @@ Rows of our own, from the design reviews:
 | flatness_source: flatness from the source's open-circuit voltage | at most 3 dB | 2.70 dB | 2.93 dB | ss_cold | met |
 | harmonic_rejection: DC change over the 2f ripple, 3.1 to 4.8 GHz | at least 20 dB | 29.2 dB | 25.6 dB | ff_cold | met |
 | supply_margin: supply current at tt | at most 3.42 mA | 3.198 mA | 3.198 mA | tt | met |
-| vr_loop_pm, vr_loop_margin: phase margin of the vr stage | at least 60, 65 deg | 74.0 deg | 67.9 deg | ff_cold | met |
+| vr_loop_pm, vr_loop_margin: phase margin of the vr stage, with vg held by the loop bench | at least 60, 65 deg | 74.0 deg | 67.9 deg | ff_cold | met with vg held; failing with vg free |
 | driver_loop_pm: phase margin of the tails' line driver | at least 60 deg | 80.4 deg | 74.5 deg | ss_cold | met |
 | driver_kick, driver_kick_out: nbias back within 0.5% after 0.7 pC into and out of the line | at most 20 ns | 7.1, 5.8 ns | 10.7, 9.7 ns | ss_hot | met |
 | vr_feedback: MB's current times the vr stage's resistance, over vr | at most 5% | 0.0020% | 0.0028% | ss_hot | met |
@@ -82,9 +82,9 @@ Rows of our own, from the design reviews:
 
 The drawn core alone (signoff/lsq_core.toml, five corners) runs DRC in KLayout's deck and Magic, LVS, C extraction and the dropped-contact fault. Its row standing_current (|I(sum) - 21/11·I(ref)| over 2I_u at zero input, with the output stages' loads, at most 1%) reads -0.15 to -0.02% over the corners (worst tt, 0.147%). With wire resistance extracted (`make core-rc`, doc/core_rc.md) it reads -0.222 to -0.076% (worst ff_cold). The core bench also prints each source node's capacitance: 0.85 to 0.93 pF on the main path's 21 IB against 0.58 to 0.61 pF on the replica's 3 IB, 4.4 to 4.7 times the main path's per current, which the sleep mode's wake must answer. The core is drawn in four rows (tails, replica, cascodes, squarer), each a literal string of fingers in common centroid with a dummy at every run end; tests/test_placement.py reads the gates back from the drawn GDS and checks each set's centroid, the sensitivity-weighted first and second moments per row, the dummies and the orientation, and fails on a planted swap of two cascode fingers. The source buses are fed from both ends and the tails' vss bus is strapped, for under 0.1 mV from the far finger (doc/design_notes.md, Layout of lsq_core). The core measures 95.9 by 66.1 um (6336 um², 4793 um² before the redraw). The leesquare configuration's three faults: a PTAT start-up load with its gate on vdd must fail bias_settle; the main shifters sized at half their fingers (schematic and layout alike) must fail model_range, where the model, fitted to the faulty circuit, puts full scale at 418 mV at tt; and the model's T(f) held at its 3.5 GHz value, a slip in the model's own chain, must fail model_flat, which it does at every corner (0.38 to 0.53 dB).
 
-Other figures, each from the run that its document names; doc/sweeps.md, doc/crossings.md and doc/nqs.md were made on the core before its common-centroid redraw, with beta at 0.0509, and were not rerun: full scale over -40 to 85 C (doc/sweeps.md, and the datasheet on the redrawn core); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
+Other figures, each from the run that its document names; doc/sweeps.md, doc/crossings.md and doc/nqs.md were made on the core before its common-centroid redraw, with beta at 0.0509, and were not rerun: full scale over -40 to 85 C (doc/sweeps.md, and the datasheet on the redrawn core); the tails' copy of IB over ss and ff, -40 to 85 C and both resistor corners, within +1.08% of 21 (doc/sweeps.md); the rows that loop, startup, fs and envelope feed at the six crossings, the two vr-loop rows aside (doc/crossings.md), all met, with full scale at 243.4 mV at ff_cold_res_high; fs and flat with a segmented channel (doc/nqs.md); the output interface and supply current at every corner (doc/datasheet.md). The unit device's fT is 2.0 GHz at its sizing density (doc/sizing.png, from `make tables`), below the band.
 
-signoff/pending lists the 2.2% offset aim and the parts not built yet: the sleep mode with its fault, the drawing of the other leaves and the assembled top level.
+signoff/pending lists the 2.2% offset aim, the vr follower loop with vg free, and the parts not built yet: the sleep mode with its fault, the drawing of the other leaves and the assembled top level.
 
 ## Hook-up
 

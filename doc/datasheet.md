@@ -82,7 +82,7 @@ Min and max are over every corner (tt, ss_cold, ss_hot, ff_hot, ff_cold), typica
 | Full scale of every mismatch sample | 212.7 | 251.1 (mean) | 277.8 | mV | 200 to 300 (project) | offset bench, samples run, extracted core |
 | Bias settling, 2 µs after a 10 µs supply ramp | 0.185 | 0.350 | 0.883 | % | at most 5 (specification) | startup bench, corners run, extracted core |
 | Bias loop phase margin | 86.9 | 89.5 | 91.3 | deg | at least 60 (specification) | loop bench, corners run, extracted core |
-| vr loops' phase margin, worse of two | 67.9 | 74.0 | 78.4 | deg | at least 60 (project) | loop bench, corners run, extracted core |
+| vr loops' phase margin, worse of two, with vg held by the loop bench | 67.9 | 74.0 | 78.4 | deg | at least 60 (project); with vg free the vr follower loop is stable but fails it | loop bench, corners run, extracted core |
 | Model against transistors, conversion's shape at 3.1 and 4.8 GHz | 0.0707 | 0.0707 | 0.221 | dB | at most 0.25 (project) | model bench, model run, model, fitted to block runs on the extracted core |
 | Model against transistors, conversion gain at 3.5 GHz (fit quality) | 0.178 | 0.687 | 1.27 | % | at most 10 (specification) | model bench, model run, model, fitted to block runs on the extracted core |
 | Model against transistors, full scale (fit quality) | 0.263 | 0.263 | 2.22 | % | at most 5 (project) | model bench, model run, model, fitted to block runs on the extracted core |
